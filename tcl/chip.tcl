@@ -59,3 +59,62 @@ proc chip::power_meas {t0 t1} {
 }
 
 proc chip::ncycles_time {n} { variable T; return [expr {$n * $T}] }
+
+# The two integrators with the loop open: isldsm_bias, isldsm_clkgen, isldsm_dac, isldsm_int1 and
+# isldsm_int2 as in isldsm_core, with the comparator replaced by a bench source for BIT (and BITB)
+# and the input of the first integrator from the bench, so that a bench can sweep x1 or x2. Same
+# bench conditions as the whole chip. bit: a PWL list of {time level} pairs (level 0/1) or 0/1.
+# input: as chip::circuit, or {pwl t0 vd0 t1 vd1 ...} (differential volts).
+proc chip::openloop {code input bit rst} {
+    variable T
+    set L {}
+    lappend L ".param tclk=$T trst=[expr {$rst * $T}]"
+    lappend L "vdda vdda 0 {vdd}" "vddd vddd 0 {vddd}"
+    lappend L "vcms vcms 0 {vdd/2}" "rcm vcms vcm 1k" "ccm vcm 0 20p"
+    lappend L "vrps vrps 0 {vdd/2+0.25}" "rrp vrps vrefp 1k" "crp vrefp 0 20p"
+    lappend L "vrns vrns 0 {vdd/2-0.25}" "rrn vrns vrefn 1k" "crn vrefn 0 20p"
+    switch -- [lindex $input 0] {
+        dc {
+            set vd [lindex $input 1]
+            lappend L "vinp inps 0 {vdd/2+[expr {$vd/2.0}]}" "vinn inns 0 {vdd/2-[expr {$vd/2.0}]}"
+        }
+        pwl {
+            set pp {}; set pn {}
+            foreach {t vd} [lrange $input 1 end] {
+                lappend pp $t "{vdd/2+[expr {$vd/2.0}]}"
+                lappend pn $t "{vdd/2-[expr {$vd/2.0}]}"
+            }
+            lappend L "vinp inps 0 pwl([join $pp])" "vinn inns 0 pwl([join $pn])"
+        }
+        default { error "chip: unknown input '$input'" }
+    }
+    lappend L "rinp inps inp 1k" "rinn inns inn 1k"
+    lappend L "vclk clks 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
+    lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
+    if {[llength $bit] == 1} {
+        set b [expr {$bit ? "{vddd}" : "0"}]
+        set bb [expr {$bit ? "0" : "{vddd}"}]
+        lappend L "vbit bits 0 $b" "vbitb bitbs 0 $bb"
+    } else {
+        set pp {}; set pn {}
+        foreach {t b} $bit {
+            lappend pp $t [expr {$b ? "{vddd}" : "0"}]
+            lappend pn $t [expr {$b ? "0" : "{vddd}"}]
+        }
+        lappend L "vbit bits 0 pwl([join $pp])" "vbitb bitbs 0 pwl([join $pn])"
+    }
+    lappend L "rbit bits bit 1k" "rbitb bitbs bitb 1k"
+    for {set k 0} {$k < 5} {incr k} {
+        set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
+        lappend L "vc$k code$k 0 $v"
+    }
+    lappend L "xbias ib1 ib2 ib3 vdda 0 isldsm_bias"
+    lappend L "xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckc vddd 0 isldsm_clkgen"
+    lappend L "xi1 inp inn x1p x1n vcm vrefp vrefn ib1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ea eab eb ebb rst code0 code1 code2 code3 code4 vdda vddd 0 isldsm_int1"
+    lappend L "xi2 x1p x1n x2p x2n vcm vrefp vrefn ib2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ea eab eb ebb rst code0 code1 code2 code3 code4 vdda vddd 0 isldsm_int2"
+    lappend L "xdac bit bitb ph2d ph2db ea eab eb ebb vddd 0 isldsm_dac"
+    # the comparator's load on x2 and on the preamp's bias: a comparator on x2 with its clock held low
+    lappend L "xcmp x2p x2n 0 ib3 bitc bitcb vdda vddd 0 isldsm_comp"
+    lappend L "cwx1p x1p 0 10f" "cwx1n x1n 0 10f" "cwx2p x2p 0 10f" "cwx2n x2n 0 10f"
+    return [join $L \n]
+}

@@ -1,0 +1,142 @@
+# mod.tcl -- the whole modulator on transistors: 2.07 kHz at -6 dBFS for 288 clock cycles after RST,
+# with the trim code held (the architecture, Benches: mod). Usage:
+#   tclsh tcl/mod.tcl CORNER [OUTFILE]     (make sim CORNER=c; under signoff the corner is signoff's)
+# Runs the production trim at 1.2 V and 27 C for the corner's process, then the modulator at the
+# corner's supply and temperature with that code. Prints:
+#   track_err_fs  rms error of the sinc2(32)-filtered bitstream against the same filter of the
+#                 input (delayed by the STF's two cycles), over the cycles where the filter is full
+#   power_uw      VDDA, VDDD, the three reference sources and the clock source, over the 288 cycles
+#   x1_pk_vpp, x2_pk_vpp   peak-to-peak of the integrator outputs (differential)
+#   ideal_track_err_fs     the same figure for the ideal loop equations on the same input
+# and writes the bitstream (one 0/1 per cycle) to OUTFILE.
+
+source [file join [file dirname [info script]] trim.tcl]
+
+namespace eval mod {
+    variable cycles 288
+    variable rst 5                     ;# cycles of RST before the counted cycles
+    variable f_in 2070.3125            ;# bin 53 of 65,536 at 2.56 MHz
+    variable a_fs 0.5                  ;# -6 dBFS
+}
+
+# The input in full scale at cycle n (sampled at the end of PH1D, half a period in).
+proc mod::u {n} {
+    variable f_in; variable a_fs
+    set t [expr {($n + 0.5) * $::chip::T}]
+    return [expr {$a_fs * sin(2 * acos(-1) * $f_in * $t)}]
+}
+
+# sinc2(32): the triangle of 63 taps, normalised.
+proc mod::sinc2 {xs} {
+    set w {}
+    for {set k 0} {$k < 63} {incr k} { lappend w [expr {(32 - abs($k - 31)) / 1024.0}] }
+    set y {}
+    set n [llength $xs]
+    for {set i 0} {$i < $n} {incr i} {
+        set s 0.0
+        for {set k 0} {$k < 63 && $k <= $i} {incr k} {
+            set s [expr {$s + [lindex $w $k] * [lindex $xs [expr {$i - $k}]]}]
+        }
+        lappend y $s
+    }
+    return $y
+}
+
+proc mod::track_err {v u} {
+    set yv [mod::sinc2 $v]
+    set yu [mod::sinc2 $u]
+    set d 2
+    set s 0.0
+    set m 0
+    for {set i [expr {62 + $d}]} {$i < [llength $v]} {incr i} {
+        set e [expr {[lindex $yv $i] - [lindex $yu [expr {$i - $d}]]}]
+        set s [expr {$s + $e * $e}]
+        incr m
+    }
+    return [expr {sqrt($s / $m)}]
+}
+
+# The ideal loop of the architecture on the same input.
+proc mod::ideal {u} {
+    set x1 0.0; set x2 0.0; set v {}
+    foreach un $u {
+        set vn [expr {$x2 >= 0 ? 1 : -1}]
+        set x1n [expr {$x1 + 0.4 * ($un - $vn)}]
+        set x2 [expr {$x2 + 0.8 * $x1 - 0.64 * $vn}]
+        set x1 $x1n
+        lappend v $vn
+    }
+    return $v
+}
+
+proc mod::run {c code} {
+    variable cycles; variable rst; variable f_in; variable a_fs
+    set T $::chip::T
+    set body [chip::circuit $code [list sine [expr {$a_fs * $::chip::fs}] $f_in] $rst]
+    set t0 [expr {$rst * $T}]
+    set tend [expr {($rst + $cycles) * $T}]
+    set ctl [list ".control" \
+        "save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdda) i(vdda) v(vddd) i(vddd) v(vrps) i(vrps) v(vrns) i(vrns) v(vcms) i(vcms) v(clks) i(vclk)" \
+        "tran 5n $tend 0 10n"]
+    # BIT of cycle n, read late in PH2 (decided in PH1, held by the SR latch)
+    for {set n 0} {$n < $cycles} {incr n} {
+        lappend ctl "meas tran b$n find v(bit) at=[expr {$t0 + ($n + 0.9) * $T}]"
+    }
+    lappend ctl "let x1d = v(xdut.x1p) - v(xdut.x1n)" "let x2d = v(xdut.x2p) - v(xdut.x2n)"
+    foreach x {x1d x2d} {
+        lappend ctl "meas tran ${x}_max max $x from=$t0 to=$tend" "meas tran ${x}_min min $x from=$t0 to=$tend"
+    }
+    lappend ctl [chip::power_meas $t0 $tend] ".endc"
+    return [spice::run mod/[dict get $c name] $c "$body\n[join $ctl \n]"]
+}
+
+proc mod::main {argv} {
+    variable cycles
+    set c [corner::from_signoff]
+    if {$c eq ""} {
+        if {[llength $argv] < 1} { error "usage: tclsh tcl/mod.tcl CORNER \[OUTFILE\]" }
+        set c [corner::resolve [lindex $argv 0]]
+    }
+    set out [lindex $argv 1]
+    if {$out eq ""} {
+        if {[info exists ::env(SIGNOFF_DIR)]} {
+            set out [file join $::env(SIGNOFF_DIR) bits.txt]
+        } else {
+            set out [file join $::corner::root build sim bits_[dict get $c name].txt]
+        }
+    }
+    set tr [trim::search [trim::at_tester $c]]
+    set code [dict get $tr code]
+    puts "trim_code = $code"
+    set figs [mod::run $c $code]
+    set vdd [dict get $c vdd]
+    set v {}; set u {}; set bits {}
+    for {set n 0} {$n < $cycles} {incr n} {
+        set b [expr {[spice::fig $figs b$n] > [dict get $c vddd] / 2.0 ? 1 : 0}]
+        lappend bits $b
+        lappend v [expr {2 * $b - 1}]
+        lappend u [mod::u $n]
+    }
+    file mkdir [file dirname $out]
+    set fh [open $out w]
+    puts $fh "# isldsm bitstream: [dict get $c name], trim code $code, 2070.3 Hz at -6 dBFS, $cycles cycles after RST"
+    puts $fh [join $bits \n]
+    close $fh
+    puts "bitstream: $out"
+    set p 0.0
+    foreach k {p_vdda_w p_vddd_w p_ref_w p_clk_w} {
+        set w [spice::fig $figs $k]
+        puts "[string map {_w _uw} $k] = [format %.3f [expr {1e6 * $w}]]"
+        set p [expr {$p + $w}]
+    }
+    puts "ivdda_ua = [format %.3f [expr {-1e6 * [spice::fig $figs ivdda_a]}]]"
+    puts "x1_pk_vpp = [format %.4f [expr {[spice::fig $figs x1d_max] - [spice::fig $figs x1d_min]}]]"
+    puts "x2_pk_vpp = [format %.4f [expr {[spice::fig $figs x2d_max] - [spice::fig $figs x2d_min]}]]"
+    puts "ideal_track_err_fs = [format %.5f [mod::track_err [mod::ideal $u] $u]]"
+    puts "power_uw = [format %.3f [expr {1e6 * $p}]]"
+    puts "track_err_fs = [format %.5f [mod::track_err $v $u]]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "mod.tcl"} {
+    if {[catch {mod::main $argv} err]} { puts stderr "mod: $err"; exit 1 }
+}
