@@ -4,7 +4,7 @@
 In a first cut of isldsm_sal its regeneration nodes rp and rn drove the SR latch's NAND inputs
 directly. On the leaf bench (tb_sal) a 50 uV decision that followed a decision of the opposite sign
 came out wrong. The log of that run was not kept; the fix below is what the leaf now carries, and
-tb_sal and tb_comp pass their 50 uV cases at every corner with it (tb_comp: resolve_50uv = 1 at tt,
+tb_comp passes its 50 uV cases with it (resolve_50uv = 1 at tt,
 ss_cold, ff_hot, sf_hot, fs_cold).
 
 ## Cause
