@@ -1,6 +1,6 @@
 # mod.tcl -- the whole modulator on transistors: 2.07 kHz at -6 dBFS for 288 clock cycles after RST,
 # with the trim code held (the architecture, Benches: mod). Usage:
-#   tclsh tcl/mod.tcl CORNER [OUTFILE]     (make sim CORNER=c; under signoff the corner is signoff's)
+#   tclsh tcl/mod.tcl CORNER [OUTFILE [CODE]]  (make sim CORNER=c; under signoff the corner is signoff's)
 # Runs the production trim at 1.2 V and 27 C for the corner's process, then the modulator at the
 # corner's supply and temperature with that code. Prints:
 #   track_err_fs  rms error of the sinc2(32)-filtered bitstream against the same filter of the
@@ -77,7 +77,7 @@ proc mod::run {c code} {
     set tend [expr {($rst + $cycles) * $T}]
     set ctl [list ".control" \
         "save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdda) i(vdda) v(vddd) i(vddd) v(vrps) i(vrps) v(vrns) i(vrns) v(vcms) i(vcms) v(clks) i(vclk)" \
-        "tran 5n $tend 0 10n"]
+        "tran 5n $tend 0 20n"]
     # BIT of cycle n, read late in PH2 (decided in PH1, held by the SR latch)
     for {set n 0} {$n < $cycles} {incr n} {
         lappend ctl "meas tran b$n find v(bit) at=[expr {$t0 + ($n + 0.9) * $T}]"
@@ -87,7 +87,7 @@ proc mod::run {c code} {
         lappend ctl "meas tran ${x}_max max $x from=$t0 to=$tend" "meas tran ${x}_min min $x from=$t0 to=$tend"
     }
     lappend ctl [chip::power_meas $t0 $tend] ".endc"
-    return [spice::run mod/[dict get $c name] $c "$body\n[join $ctl \n]"]
+    return [spice::run mod/[dict get $c name] $c "$body\n[join $ctl \n]" {} chip]
 }
 
 proc mod::main {argv} {
@@ -105,8 +105,11 @@ proc mod::main {argv} {
             set out [file join $::corner::root build sim bits_[dict get $c name].txt]
         }
     }
-    set tr [trim::search [trim::at_tester $c]]
-    set code [dict get $tr code]
+    # a third argument holds a given code instead of trimming (design work; not under signoff)
+    set code [lindex $argv 2]
+    if {[info exists ::env(SIGNOFF_CORNER)] || ![string is integer -strict $code]} {
+        set code [dict get [trim::search [trim::at_tester $c]] code]
+    }
     puts "trim_code = $code"
     set figs [mod::run $c $code]
     set vdd [dict get $c vdd]

@@ -14,7 +14,12 @@ source [file join [file dirname [info script]] corner.tcl]
 namespace eval spice {
     variable root $::corner::root
     variable kit_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    variable options ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15"
+    # Precise: leaf benches, the amp staircase, loop gains, noise. Whole-chip transients use
+    # 'chip': the KLU solver and a looser truncation-error factor (trtol 30), about 1.5x faster
+    # (never for .noise). reltol 1e-3 stops the kit's MOS with 'timestep too small'.
+    variable opts [dict create \
+        precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15" \
+        chip    ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15 klu trtol=30"]
 }
 
 proc spice::under_signoff {} {
@@ -84,8 +89,9 @@ proc spice::folder {name} {
 
 # Run BODY (circuit and .control lines, no models) at corner dict C in folder NAME.
 # Returns a dict of the printed figures. 'may_fail' lists figures whose failure is tolerated.
-proc spice::run {name c body {may_fail {}}} {
-    variable options
+proc spice::run {name c body {may_fail {}} {kind precise}} {
+    variable opts
+    set options [dict get $opts $kind]
     set dir [spice::folder $name]
     set fh [open [file join $dir run.sp] w]
     puts $fh "* isldsm run $name at [dict get $c name], [dict get $c vdd] V, [dict get $c temp] C"

@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] chip.tcl]
 namespace eval trim {
     # VDDA current of the typical corner at code 16, 1.2 V, 27 C (schematic, `make trim CORNER=tt`
     # at nominal mismatch; the run's figure i16_ua).
-    variable TARGET_UA 0.0
+    variable TARGET_UA 14.49
     variable rst 3              ;# cycles of RST before the first window
     variable win 8              ;# cycles a window
     variable agree 0.005        ;# two successive windows within 0.5 %
@@ -37,14 +37,14 @@ proc trim::windows {c code n tag} {
     set tend [chip::ncycles_time [expr {$rst + $n}]]
     set nw [expr {$n / $win}]
     set ctl {}
-    lappend ctl ".control" "save i(vdda)" "tran 5n $tend 0 10n"
+    lappend ctl ".control" "save i(vdda)" "tran 5n $tend 0 20n"
     for {set k 0} {$k < $nw} {incr k} {
         set a [chip::ncycles_time [expr {$rst + $k * $win}]]
         set b [chip::ncycles_time [expr {$rst + ($k + 1) * $win}]]
         lappend ctl "meas tran iw$k avg i(vdda) from=$a to=$b"
     }
     lappend ctl ".endc"
-    set figs [spice::run trim_$tag/[dict get $c name]_c$code $c "$body\n[join $ctl \n]"]
+    set figs [spice::run trim_$tag/[dict get $c name]_c$code $c "$body\n[join $ctl \n]" {} chip]
     set ws {}
     for {set k 0} {$k < $nw} {incr k} {
         lappend ws [expr {-1e6 * [spice::fig $figs iw$k]}]
@@ -55,7 +55,7 @@ proc trim::windows {c code n tag} {
 # The settled VDDA current (uA) at code: the later of the first two successive windows that agree.
 proc trim::measure_current {c code {tag t}} {
     variable agree; variable max_cycles; variable win
-    foreach n [list [expr {3 * $win}] $max_cycles] {
+    foreach n [list [expr {2 * $win}] $max_cycles] {
         set ws [trim::windows $c $code $n $tag]
         for {set k 1} {$k < [llength $ws]} {incr k} {
             set a [lindex $ws [expr {$k - 1}]]
@@ -105,4 +105,57 @@ proc trim::search {c {tag t}} {
         dict set r spread_pct [expr {100.0 * ([dict get $seen 16] - $TARGET_UA) / $TARGET_UA}]
     }
     return $r
+}
+
+# The current with the code held over the supply and temperature extremes (R2), as ratios to the
+# trimmed current.
+proc trim::held {c code i_trim} {
+    set r {}
+    foreach vdd {1.08 1.32} {
+        foreach temp {0 70} {
+            set h $c
+            dict set h vdd $vdd
+            dict set h vddd $vdd
+            dict set h temp $temp
+            set i [trim::measure_current $h $code held_${vdd}_$temp]
+            lappend r [list $vdd $temp $i [expr {$i / $i_trim}]]
+        }
+    }
+    return $r
+}
+
+proc trim::main {argv} {
+    set c [corner::from_signoff]
+    set held [expr {$c eq ""}]
+    if {$c eq ""} {
+        if {[llength $argv] != 1} { error "usage: tclsh tcl/trim.tcl CORNER" }
+        set c [corner::resolve [lindex $argv 0]]
+    }
+    set t [trim::at_tester $c]
+    puts "trim: corner [dict get $c name], process [dict get $c process], at 1.2 V and 27 C, target [format %.4f $trim::TARGET_UA] uA"
+    set r [trim::search $t]
+    if {[dict get $r saturated]} {
+        puts "trim: SATURATED at code [dict get $r code]"
+    }
+    puts "target_ua = [format %.4f $trim::TARGET_UA]"
+    puts "spread_pct = [format %.3f [dict get $r spread_pct]]"
+    puts "step_pct = [format %.3f [dict get $r step_pct]]"
+    puts "saturated = [dict get $r saturated]"
+    puts "code = [dict get $r code]"
+    puts "iana_ua = [format %.4f [dict get $r iana_ua]]"
+    if {$held} {
+        set lo 1e9; set hi 0
+        foreach h [trim::held $c [dict get $r code] [dict get $r iana_ua]] {
+            lassign $h vdd temp i ratio
+            puts "held at $vdd V, $temp C: iana_ua = [format %.4f $i], ratio = [format %.4f $ratio]"
+            set lo [expr {min($lo, $ratio)}]; set hi [expr {max($hi, $ratio)}]
+        }
+        puts "held_ratio_min = [format %.4f $lo]"
+        puts "held_ratio_max = [format %.4f $hi]"
+    }
+    puts "iana_err_pct = [format %.3f [dict get $r iana_err_pct]]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "trim.tcl"} {
+    if {[catch {trim::main $argv} err]} { puts stderr "trim: $err"; exit 1 }
 }

@@ -1,0 +1,110 @@
+* startup -- power-up of the whole modulator (isldsm_core), the start-up row (settle_us <= 20 us).
+* Two cases in one run, each a whole modulator on the architecture's bench conditions, clocks
+* running, code 16 (the register's reset value: CODE4 tied to the chip's VDDA), INP = INN = VCM,
+* every node from zero (uic):
+*  (a) VDDA and VDDD ramp from 0 to their corner values in 2 us; RST is held during the ramp.
+*  (b) the supplies are up from the start, but the bias core is held in its zero-current state
+*      (its PMOS gates at VDDA, its NMOS gates at VSS) by two bench-only switches, with RST held,
+*      until t0 = 3 us, then released. A ramp can start a self-biased core through the charging
+*      currents of its nodes; (b) cannot, so it shows the start-up leg itself (the second design
+*      review, case 2).
+* A case has settled when amp1's and amp2's bias (their VBN, the IBIAS pin) stay within 2 % and
+* the output common modes of x1 and x2 within 10 mV of their values over the last 2 us.
+* settle_a_us counts from the start of the ramp, settle_b_us from t0; settle_us is the worse.
+* Prints the settled operating points beside them (R4).
+.param t0=3u tstop=24u tclk=390.625n
+.include $ROOT/spice/isldsm_int1.sp
+.include $ROOT/spice/isldsm_int2.sp
+.include $ROOT/spice/isldsm_comp.sp
+.include $ROOT/spice/isldsm_core.sp
+
+* ---- case (a): supply ramp
+vaa vaas 0 pwl(0 0 2u {vdd})
+raa vaas vdda_a 1
+vda vdas 0 pwl(0 0 2u {vddd})
+rda vdas vddd_a 1
+vcma vcmas 0 pwl(0 0 2u {vdd/2})
+rcma vcmas vcm_a 1k
+ccma vcm_a 0 20p
+vrpa vrpas 0 pwl(0 0 2u {vdd/2+0.25})
+rrpa vrpas vrefp_a 1k
+crpa vrefp_a 0 20p
+vrna vrnas 0 pwl(0 0 2u {vdd/2-0.25})
+rrna vrnas vrefn_a 1k
+crna vrefn_a 0 20p
+rinpa vcmas inp_a 1k
+rinna vcmas inn_a 1k
+vclka clkas 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
+rclka clkas clk_a 200
+vrsta rst_a 0 pwl(0 0 2u {vddd} 2.001u 0)
+xa vdda_a vddd_a 0 inp_a inn_a vcm_a vrefp_a vrefn_a clk_a rst_a 0 0 0 0 vdda_a bit_a isldsm_core
+cbita bit_a 0 20f
+
+* ---- case (b): supplies up, bias core held at zero current until t0
+vab vdda_b 0 {vdd}
+vdb vddd_b 0 {vddd}
+vcmb vcmbs 0 {vdd/2}
+rcmb vcmbs vcm_b 1k
+ccmb vcm_b 0 20p
+vrpb vrpbs 0 {vdd/2+0.25}
+rrpb vrpbs vrefp_b 1k
+crpb vrefp_b 0 20p
+vrnb vrnbs 0 {vdd/2-0.25}
+rrnb vrnbs vrefn_b 1k
+crnb vrefn_b 0 20p
+rinpb vcmbs inp_b 1k
+rinnb vcmbs inn_b 1k
+vclkb clkbs 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
+rclkb clkbs clk_b 200
+vrstb rst_b 0 pwl(0 {vddd} {t0} {vddd} {t0+1n} 0)
+xb vdda_b vddd_b 0 inp_b inn_b vcm_b vrefp_b vrefn_b clk_b rst_b 0 0 0 0 vdda_b bit_b isldsm_core
+cbitb bit_b 0 20f
+* bench-only switches (instrumentation) holding the bias core's zero-current state until t0
+vhold hold 0 pwl(0 1 {t0} 1 {t0+10n} 0)
+shp vdda_b xb.xbias.pgate hold 0 swhold
+shn xb.xbias.ngate 0 hold 0 swhold
+.model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e14
+
+.control
+save v(xa.ib1) v(xa.ib2) v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n)
++ v(xb.ib1) v(xb.ib2) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n) i(vhold)
+tran 5n 24u 0 10n uic
+let tz = 22u
+foreach s a b
+  let c1_$s = (v(x$s.x1p) + v(x$s.x1n))/2
+  let c2_$s = (v(x$s.x2p) + v(x$s.x2n))/2
+end
+echo "settled operating points, case (a) then (b), averages over the last 2 us:"
+foreach s a b
+  meas tran vbn1_f_$s avg v(x$s.ib1) from=22u to=24u
+  meas tran vbn2_f_$s avg v(x$s.ib2) from=22u to=24u
+  meas tran cm1_f_$s avg c1_$s from=22u to=24u
+  meas tran cm2_f_$s avg c2_$s from=22u to=24u
+end
+let ok = 1
+foreach s a b
+  let d1_$s = abs(v(x$s.ib1)/vbn1_f_$s - 1) gt 0.02
+  let d2_$s = abs(v(x$s.ib2)/vbn2_f_$s - 1) gt 0.02
+  let d3_$s = abs(c1_$s - cm1_f_$s) gt 0.01
+  let d4_$s = abs(c2_$s - cm2_f_$s) gt 0.01
+  let out_$s = d1_$s + d2_$s + d3_$s + d4_$s
+  let ok = ok * (vbn1_f_$s gt 0.1) * (vbn2_f_$s gt 0.1)
+end
+if ok = 0
+  echo "Error: a bias core did not start (VBN below 0.1 V at the end)"
+  quit 1
+end
+* the last time each case was outside its bands
+meas tran ta_last when out_a=0.5 fall=last
+meas tran tb_last when out_b=0.5 fall=last
+let settle_a_us = ta_last*1e6
+let settle_b_us = (tb_last - 3u)*1e6
+let settle_us = settle_a_us
+if settle_b_us gt settle_a_us
+  let settle_us = settle_b_us
+end
+echo "settle_a_us = $&settle_a_us"
+echo "settle_b_us = $&settle_b_us"
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,187 @@
+# amp.tcl -- the amp bench (the architecture, Benches: amp). Usage: tclsh tcl/amp.tcl CORNER [CODE]
+# Runs the production trim for the corner's process (unless CODE is given), holds the code, and at
+# the corner's supply and temperature measures, on the two integrators with the loop open
+# (chip::openloop: bias core, clock generator, DAC and both integrators, BIT from the bench):
+#   amp1_gain_db   gain of amp1 at output common mode, from a clocked slow differential staircase
+#                  of x1 with the CMFB running: 16 mV steps down, up and down again over +-0.8 V;
+#                  at the end of each PH2 the summing-node voltage e = sp_p - sp_n and x1 are read.
+#                  Up and down legs differ by a step-direction part of e (the residue of each
+#                  step); their mean at equal x1 is the static curve e(x1), and the gain is
+#                  -dx1/de from local straight-line fits (+-50 mV windows).
+#   amp1_swing_vpp the range of x1 (differential, peak to peak) over which that gain stays within
+#                  6 dB of its value at x1 = 0
+#   int1_residual_pct  the residue at the end of PH2 after a 1.5 FS step (u - v = 0.75 V), against
+#                  x1 at the end of the following PH1, in % of the step (R1)
+#   the four phase margins, from tcl/stab.tcl (stab::margins)
+# and prints the operating point beside them (R4): tail drop, source drop, CMFB node, output CM.
+
+source [file join [file dirname [info script]] trim.tcl]
+set ::amp_stab [file join [file dirname [info script]] stab.tcl]
+
+namespace eval amp {
+    variable rst 5
+    variable step 0.04     ;# |u - v| in V differential: x1 moves 16 mV a cycle
+    variable legs {50 100 50}
+}
+
+proc amp::staircase {c code} {
+    variable rst; variable step; variable legs
+    set T $::chip::T
+    # input and BIT for each leg: down (BIT = 1, u = 0.5 - step), up (BIT = 0, u = -0.5 + step)
+    set t [expr {$rst * $T}]
+    set bit [list 0 1]
+    set inp [list 0 [expr {0.5 - $step}]]
+    set dir -1
+    set n0 $rst
+    foreach n $legs {
+        set t [expr {$n0 * $T + 100e-9}]
+        set b [expr {$dir < 0 ? 1 : 0}]
+        set vd [expr {$dir < 0 ? 0.5 - $step : -0.5 + $step}]
+        lappend bit $t $b
+        lappend inp $t $vd
+        incr n0 $n
+        set dir [expr {-$dir}]
+    }
+    # the PWL lists: hold each level until the next edge (1 ns edges)
+    set bpwl {}; set ipwl {}
+    foreach {t b} $bit { if {[llength $bpwl]} { lappend bpwl [expr {$t}] [lindex $bpwl end] }; lappend bpwl [expr {$t + 1e-9}] $b }
+    foreach {t v} $inp { if {[llength $ipwl]} { lappend ipwl [expr {$t}] [lindex $ipwl end] }; lappend ipwl [expr {$t + 1e-9}] $v }
+    set body [chip::openloop $code [concat pwl $ipwl] $bpwl $rst]
+    set total [expr {$rst + [tcl::mathop::+ {*}$legs]}]
+    set ctl [list ".control" "save v(x1p) v(x1n) v(xi1.sp_p) v(xi1.sp_n) v(xi1.xa.vt) v(xi1.xa.vs) v(xi1.xa.vcmfb) v(vdda)" \
+        "tran 5n [expr {$total * $T}] 0 10n" \
+        "let xd = v(x1p) - v(x1n)" "let ed = v(xi1.sp_p) - v(xi1.sp_n)" "let xc = (v(x1p) + v(x1n))/2" \
+        "let vsd = v(vdda) - v(xi1.xa.vs)"]
+    for {set n $rst} {$n < $total} {incr n} {
+        set tm [expr {$n * $T + 382e-9}]
+        lappend ctl "meas tran x$n find xd at=$tm" "meas tran e$n find ed at=$tm"
+    }
+    set tm [expr {($rst + 1) * $T + 382e-9}]
+    lappend ctl "meas tran op_tail_v find v(xi1.xa.vt) at=$tm" "meas tran op_source_v find vsd at=$tm" \
+        "meas tran op_vcmfb_v find v(xi1.xa.vcmfb) at=$tm" "meas tran op_outcm_v find xc at=$tm" ".endc"
+    set figs [spice::run amp_stair/[dict get $c name] $c "$body\n[join $ctl \n]"]
+    set legs_xe {}
+    set n $rst
+    foreach len $legs {
+        set pts {}
+        for {set k 0} {$k < $len} {incr k} {
+            lappend pts [list [spice::fig $figs x$n] [spice::fig $figs e$n]]
+            incr n
+        }
+        lappend legs_xe $pts
+    }
+    return [list $figs $legs_xe]
+}
+
+# e at x on a leg (linear interpolation), or "" outside the leg's range
+proc amp::interp {pts x} {
+    for {set i 1} {$i < [llength $pts]} {incr i} {
+        lassign [lindex $pts [expr {$i - 1}]] x0 e0
+        lassign [lindex $pts $i] x1 e1
+        if {($x - $x0) * ($x - $x1) <= 0 && $x1 != $x0} {
+            return [expr {$e0 + ($e1 - $e0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return ""
+}
+
+# Static curve on a grid: the mean of a down leg and an up leg where both exist.
+proc amp::static_curve {legs_xe} {
+    lassign $legs_xe down up down2
+    set curve {}
+    for {set i -90} {$i <= 90} {incr i} {
+        set x [expr {$i * 0.01}]
+        set eu [amp::interp $up $x]
+        set ed [amp::interp $down $x]
+        if {$ed eq ""} { set ed [amp::interp $down2 $x] }
+        if {$eu ne "" && $ed ne ""} {
+            lappend curve [list $x [expr {($eu + $ed) / 2.0}] [expr {($ed - $eu) / 2.0}]]
+        }
+    }
+    return $curve
+}
+
+# Gain -dx/de by a straight-line fit over |x - x0| <= 0.05.
+proc amp::gain_at {curve x0} {
+    set sx 0; set se 0; set sxx 0; set sxe 0; set see 0; set m 0
+    foreach p $curve {
+        lassign $p x e
+        if {abs($x - $x0) <= 0.0501} {
+            set sx [expr {$sx + $x}]; set se [expr {$se + $e}]
+            set see [expr {$see + $e * $e}]; set sxe [expr {$sxe + $x * $e}]
+            incr m
+        }
+    }
+    if {$m < 5} { return "" }
+    set den [expr {$m * $see - $se * $se}]
+    if {$den == 0} { return "" }
+    return [expr {-($m * $sxe - $sx * $se) / $den}]
+}
+
+proc amp::gain_and_swing {curve} {
+    set a0 [amp::gain_at $curve 0.0]
+    if {$a0 eq "" || $a0 <= 0} { error "amp: no gain at x1 = 0 from the staircase" }
+    set hi ""; set lo ""
+    for {set i 0} {$i <= 90} {incr i} {
+        set g [amp::gain_at $curve [expr {$i * 0.01}]]
+        if {$g eq "" || $g < $a0 / 2.0} { break }
+        set hi [expr {$i * 0.01}]
+    }
+    for {set i 0} {$i >= -90} {incr i -1} {
+        set g [amp::gain_at $curve [expr {$i * 0.01}]]
+        if {$g eq "" || $g < $a0 / 2.0} { break }
+        set lo [expr {$i * 0.01}]
+    }
+    return [list $a0 [expr {$hi - $lo}] $lo $hi]
+}
+
+# R1: one 1.5 FS step from x1 = 0 (u = +0.25 V, BIT = 0: u - v = 0.75 V), then hold.
+proc amp::residual {c code} {
+    variable rst
+    set T $::chip::T
+    set body [chip::openloop $code {dc 0.25} 0 $rst]
+    set ctl [list ".control" "save v(x1p) v(x1n)" "tran 5n [expr {($rst + 2) * $T}] 0 10n" "let xd = v(x1p) - v(x1n)" \
+        "meas tran xa find xd at=[expr {$rst * $T + 150e-9}]" \
+        "meas tran xb find xd at=[expr {$rst * $T + 384e-9}]" \
+        "meas tran xc find xd at=[expr {($rst + 1) * $T + 190e-9}]" ".endc"]
+    set figs [spice::run amp_step/[dict get $c name] $c "$body\n[join $ctl \n]"]
+    set xa [spice::fig $figs xa]; set xb [spice::fig $figs xb]; set xc [spice::fig $figs xc]
+    set stepv [expr {$xc - $xa}]
+    return [list [expr {100.0 * abs($xc - $xb) / abs($stepv)}] $stepv]
+}
+
+proc amp::main {argv} {
+    set c [corner::from_signoff]
+    if {$c eq ""} {
+        if {[llength $argv] < 1} { error "usage: tclsh tcl/amp.tcl CORNER \[CODE\]" }
+        set c [corner::resolve [lindex $argv 0]]
+    }
+    set code [lindex $argv 1]
+    if {[info exists ::env(SIGNOFF_CORNER)] || ![string is integer -strict $code]} {
+        set code [dict get [trim::search [trim::at_tester $c]] code]
+    }
+    puts "trim_code = $code"
+    lassign [amp::staircase $c $code] figs legs_xe
+    foreach k {op_tail_v op_source_v op_vcmfb_v op_outcm_v} { puts "$k = [format %.4f [spice::fig $figs $k]]" }
+    set curve [amp::static_curve $legs_xe]
+    lassign [amp::gain_and_swing $curve] a0 sw lo hi
+    foreach p $curve { lassign $p x e h; if {abs($x) < 0.005} { puts "e_step_part_mv = [format %.3f [expr {1e3 * $h}]]" } }
+    puts "swing_lo_v = [format %.3f $lo]"
+    puts "swing_hi_v = [format %.3f $hi]"
+    lassign [amp::residual $c $code] res stepv
+    puts "int1_step_v = [format %.4f $stepv]"
+    puts "int1_residual_pct = [format %.4f $res]"
+    if {[file exists $::amp_stab]} {
+        source $::amp_stab
+        set m [stab::margins $c $code]
+        dict for {k v} $m { puts "$k = $v" }
+    } else {
+        error "amp: the stability procedures (tcl/stab.tcl) are missing"
+    }
+    puts "amp1_swing_vpp = [format %.4f $sw]"
+    puts "amp1_gain_db = [format %.3f [expr {20 * log10($a0)}]]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "amp.tcl"} {
+    if {[catch {amp::main $argv} err]} { puts stderr "amp: $err"; exit 1 }
+}
