@@ -15,6 +15,8 @@ if {$body eq ""} { puts stderr "run_deck: cannot read $deck"; exit 2 }
 # Drop the deck's title line and a closing .end; spice::run writes its own.
 set lines [lrange [split $body \n] 1 end]
 set lines [lsearch -all -inline -not -regexp $lines {^\s*\.end\s*$}]
+# $ROOT in a deck is the project's root (as under signoff)
+set lines [lmap l $lines {string map [list {$ROOT} $corner::root] $l}]
 set name [file rootname [file tail $deck]]/[dict get $c name]
 if {[catch {spice::run $name $c [join $lines \n]} figs]} {
     puts stderr "run_deck: $figs"

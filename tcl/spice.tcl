@@ -98,7 +98,10 @@ proc spice::run {name c body {may_fail {}} {kind precise}} {
     puts $fh [spice::header $c]
     puts $fh $options
     puts $fh [spice::cells]
-    puts $fh [spice::levels]
+    # a deck that includes the SPICE levels itself ($ROOT/spice/...) gets them from there
+    if {![regexp {\.include\s+\S*spice/isldsm_} $body]} {
+        puts $fh [spice::levels]
+    }
     puts $fh $body
     puts $fh ".end"
     close $fh
