@@ -13,8 +13,8 @@
 * settle_a_us counts from the start of the ramp, settle_b_us from t0; settle_us is the worse.
 * Prints the settled operating points beside them (R4).
 .param t0=3u tstop=24u tclk=390.625n
-* whole-chip transient: KLU and a looser truncation-error factor, as in tcl/spice.tcl (chip)
-.option klu trtol=30
+* whole-chip transient: a looser truncation-error factor, as in tcl/spice.tcl (chip)
+.option trtol=30
 .include $ROOT/spice/isldsm_int1.sp
 .include $ROOT/spice/isldsm_int2.sp
 .include $ROOT/spice/isldsm_comp.sp

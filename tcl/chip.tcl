@@ -41,6 +41,7 @@ proc chip::circuit {code input rst} {
         lappend L "vc$k code$k 0 $v"
     }
     lappend L "xdut vdda vddd 0 inp inn vcm vrefp vrefn clk rst code0 code1 code2 code3 code4 bit isldsm_core"
+    lappend L [chip::nodeset xdut.]
     lappend L "cbit bit 0 20f"
     return [join $L \n]
 }
@@ -56,6 +57,18 @@ proc chip::power_meas {t0 t1} {
     }
     lappend L "meas tran ivdda_a avg i(vdda) from=$t0 to=$t1"
     return [join $L \n]
+}
+
+# Starting hints for the operating point at t = 0 (CLK low: the PH2 family high). The clock
+# generator's cross-coupled gates have no unique DC solution without them, and at ss_cold the
+# operating point then fails (a hint, not a constraint: the solution is still ngspice's).
+proc chip::nodeset {p} {
+    set L {}
+    foreach n {ph1 ph1d ckc} { lappend L "v(${p}$n)=0" }
+    foreach n {ph1b ph1db} { lappend L "v(${p}$n)={vddd}" }
+    foreach n {ph2 ph2d} { lappend L "v(${p}$n)={vddd}" }
+    foreach n {ph2b ph2db} { lappend L "v(${p}$n)=0" }
+    return ".nodeset [join $L]"
 }
 
 proc chip::ncycles_time {n} { variable T; return [expr {$n * $T}] }
@@ -113,6 +126,7 @@ proc chip::openloop {code input bit rst} {
     lappend L "xi1 inp inn x1p x1n vcm vrefp vrefn ib1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ea eab eb ebb rst code0 code1 code2 code3 code4 vdda vddd 0 isldsm_int1"
     lappend L "xi2 x1p x1n x2p x2n vcm vrefp vrefn ib2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ea eab eb ebb rst code0 code1 code2 code3 code4 vdda vddd 0 isldsm_int2"
     lappend L "xdac bit bitb ph2d ph2db ea eab eb ebb vddd 0 isldsm_dac"
+    lappend L [chip::nodeset ""]
     # the comparator's load on x2 and on the preamp's bias: a comparator on x2 with its clock held low
     lappend L "xcmp x2p x2n 0 ib3 bitc bitcb vdda vddd 0 isldsm_comp"
     lappend L "cwx1p x1p 0 10f" "cwx1n x1n 0 10f" "cwx2p x2p 0 10f" "cwx2n x2n 0 10f"

@@ -15,11 +15,11 @@ namespace eval spice {
     variable root $::corner::root
     variable kit_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     # Precise: leaf benches, the amp staircase, loop gains, noise. Whole-chip transients use
-    # 'chip': the KLU solver and a looser truncation-error factor (trtol 30), about 1.5x faster
-    # (never for .noise). reltol 1e-3 stops the kit's MOS with 'timestep too small'.
+    # 'chip': a looser truncation-error factor (trtol 30), about 1.5x faster. reltol 1e-3, and the
+    # KLU solver, stop the whole chip with 'timestep too small' (see notes/sim-whole-chip.md).
     variable opts [dict create \
         precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15" \
-        chip    ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15 klu trtol=30"]
+        chip    ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15 trtol=30"]
 }
 
 proc spice::under_signoff {} {
