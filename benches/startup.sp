@@ -14,7 +14,7 @@
 * Prints the settled operating points beside them (R4).
 .param t0=3u tstop=24u tclk=390.625n
 * whole-chip transient: a looser truncation-error factor, as in tcl/spice.tcl (chip)
-.option trtol=30
+.option trtol=7
 .include $ROOT/spice/isldsm_int1.sp
 .include $ROOT/spice/isldsm_int2.sp
 .include $ROOT/spice/isldsm_comp.sp
@@ -69,36 +69,33 @@ shn xb.xbias.ngate 0 hold 0 swhold
 
 .control
 save v(xa.ib1) v(xa.ib2) v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n)
-+ v(xb.ib1) v(xb.ib2) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n) i(vhold)
-tran 5n 24u 0 10n uic
-let tz = 22u
-foreach s a b
-  let c1_$s = (v(x$s.x1p) + v(x$s.x1n))/2
-  let c2_$s = (v(x$s.x2p) + v(x$s.x2n))/2
-end
-echo "settled operating points, case (a) then (b), averages over the last 2 us:"
-foreach s a b
-  meas tran vbn1_f_$s avg v(x$s.ib1) from=22u to=24u
-  meas tran vbn2_f_$s avg v(x$s.ib2) from=22u to=24u
-  meas tran cm1_f_$s avg c1_$s from=22u to=24u
-  meas tran cm2_f_$s avg c2_$s from=22u to=24u
-end
-let ok = 1
-foreach s a b
-  let d1_$s = abs(v(x$s.ib1)/vbn1_f_$s - 1) gt 0.02
-  let d2_$s = abs(v(x$s.ib2)/vbn2_f_$s - 1) gt 0.02
-  let d3_$s = abs(c1_$s - cm1_f_$s) gt 0.01
-  let d4_$s = abs(c2_$s - cm2_f_$s) gt 0.01
-  let out_$s = d1_$s + d2_$s + d3_$s + d4_$s
-  let ok = ok * (vbn1_f_$s gt 0.1) * (vbn2_f_$s gt 0.1)
-end
-if ok = 0
++ v(xb.ib1) v(xb.ib2) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
+tran 5n 24u 0 20n uic
+let c1_a = (v(xa.x1p) + v(xa.x1n))/2
+let c2_a = (v(xa.x2p) + v(xa.x2n))/2
+let c1_b = (v(xb.x1p) + v(xb.x1n))/2
+let c2_b = (v(xb.x2p) + v(xb.x2n))/2
+echo "settled operating points (averages over the last 2 us), case (a) then (b):"
+meas tran vbn1_f_a avg v(xa.ib1) from=22u to=24u
+meas tran vbn2_f_a avg v(xa.ib2) from=22u to=24u
+meas tran cm1_f_a avg c1_a from=22u to=24u
+meas tran cm2_f_a avg c2_a from=22u to=24u
+meas tran vbn1_f_b avg v(xb.ib1) from=22u to=24u
+meas tran vbn2_f_b avg v(xb.ib2) from=22u to=24u
+meas tran cm1_f_b avg c1_b from=22u to=24u
+meas tran cm2_f_b avg c2_b from=22u to=24u
+if (vbn1_f_a lt 0.1) | (vbn2_f_a lt 0.1) | (vbn1_f_b lt 0.1) | (vbn2_f_b lt 0.1)
   echo "Error: a bias core did not start (VBN below 0.1 V at the end)"
   quit 1
 end
-* the last time each case was outside its bands
-meas tran ta_last when out_a=0.5 fall=last
-meas tran tb_last when out_b=0.5 fall=last
+* 1 while a case is outside any of its bands
+let out_a = (abs(v(xa.ib1)/vbn1_f_a - 1) gt 0.02) + (abs(v(xa.ib2)/vbn2_f_a - 1) gt 0.02) + (abs(c1_a - cm1_f_a) gt 0.01) + (abs(c2_a - cm2_f_a) gt 0.01)
+let out_b = (abs(v(xb.ib1)/vbn1_f_b - 1) gt 0.02) + (abs(v(xb.ib2)/vbn2_f_b - 1) gt 0.02) + (abs(c1_b - cm1_f_b) gt 0.01) + (abs(c2_b - cm2_f_b) gt 0.01)
+let in_a = out_a lt 0.5
+let in_b = out_b lt 0.5
+* the last time each case entered its bands for good
+meas tran ta_last when in_a=0.5 rise=last
+meas tran tb_last when in_b=0.5 rise=last
 let settle_a_us = ta_last*1e6
 let settle_b_us = (tb_last - 3u)*1e6
 let settle_us = settle_a_us
