@@ -8,13 +8,15 @@
 *      until t0 = 3 us, then released. A ramp can start a self-biased core through the charging
 *      currents of its nodes; (b) cannot, so it shows the start-up leg itself (the second design
 *      review, case 2).
-* A case has settled when amp1's and amp2's bias (their VBN, the IBIAS pin) stay within 2 % and
-* the output common modes of x1 and x2 within 10 mV of their values over the last 2 us.
-* settle_a_us counts from the start of the ramp, settle_b_us from t0; settle_us is the worse.
+* Each quantity is read once a cycle, at the end of PH2 (381 ns into the cycle), so the switching
+* edges do not count. A case has settled from the first cycle after which amp1's and amp2's bias
+* (their VBN, the IBIAS pin) stay within 2 % and the output common modes of x1 and x2 within 10 mV
+* of their means over the last five cycles (of 61). settle_a_us counts from the start of the ramp,
+* settle_b_us from t0; settle_us is the worse.
 * Prints the settled operating points beside them (R4).
 .param t0=3u tstop=24u tclk=390.625n
 * whole-chip transient: a looser truncation-error factor, as in tcl/spice.tcl (chip)
-.option trtol=7
+.option trtol=30 gmin=1e-12
 .include $ROOT/spice/isldsm_int1.sp
 .include $ROOT/spice/isldsm_int2.sp
 .include $ROOT/spice/isldsm_comp.sp
@@ -70,34 +72,67 @@ shn xb.xbias.ngate 0 hold 0 swhold
 .control
 save v(xa.ib1) v(xa.ib2) v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n)
 + v(xb.ib1) v(xb.ib2) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
-tran 5n 24u 0 20n uic
-let c1_a = (v(xa.x1p) + v(xa.x1n))/2
-let c2_a = (v(xa.x2p) + v(xa.x2n))/2
-let c1_b = (v(xb.x1p) + v(xb.x1n))/2
-let c2_b = (v(xb.x2p) + v(xb.x2n))/2
-echo "settled operating points (averages over the last 2 us), case (a) then (b):"
-meas tran vbn1_f_a avg v(xa.ib1) from=22u to=24u
-meas tran vbn2_f_a avg v(xa.ib2) from=22u to=24u
-meas tran cm1_f_a avg c1_a from=22u to=24u
-meas tran cm2_f_a avg c2_a from=22u to=24u
-meas tran vbn1_f_b avg v(xb.ib1) from=22u to=24u
-meas tran vbn2_f_b avg v(xb.ib2) from=22u to=24u
-meas tran cm1_f_b avg c1_b from=22u to=24u
-meas tran cm2_f_b avg c2_b from=22u to=24u
-if (vbn1_f_a lt 0.1) | (vbn2_f_a lt 0.1) | (vbn1_f_b lt 0.1) | (vbn2_f_b lt 0.1)
+tran 3.125n 24u 0 20n uic
+* uniform samples 3.125 ns apart: a cycle is 125 samples, its end of PH2 sample 122
+linearize v(xa.ib1) v(xa.ib2) v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.ib1) v(xb.ib2) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
+let b1a = v(xa.ib1)
+let b2a = v(xa.ib2)
+let c1a = (v(xa.x1p) + v(xa.x1n))/2
+let c2a = (v(xa.x2p) + v(xa.x2n))/2
+let b1b = v(xb.ib1)
+let b2b = v(xb.ib2)
+let c1b = (v(xb.x1p) + v(xb.x1n))/2
+let c2b = (v(xb.x2p) + v(xb.x2n))/2
+* final values: means of the samples of the last five cycles
+let f1a = 0
+let f2a = 0
+let g1a = 0
+let g2a = 0
+let f1b = 0
+let f2b = 0
+let g1b = 0
+let g2b = 0
+let k = 56
+while k < 61
+  let i = k*125 + 122
+  let f1a = f1a + b1a[i]/5
+  let f2a = f2a + b2a[i]/5
+  let g1a = g1a + c1a[i]/5
+  let g2a = g2a + c2a[i]/5
+  let f1b = f1b + b1b[i]/5
+  let f2b = f2b + b2b[i]/5
+  let g1b = g1b + c1b[i]/5
+  let g2b = g2b + c2b[i]/5
+  let k = k + 1
+end
+echo "op_vbn1_a_v = $&f1a"
+echo "op_vbn2_a_v = $&f2a"
+echo "op_x1cm_a_v = $&g1a"
+echo "op_x2cm_a_v = $&g2a"
+echo "op_vbn1_b_v = $&f1b"
+echo "op_vbn2_b_v = $&f2b"
+echo "op_x1cm_b_v = $&g1b"
+echo "op_x2cm_b_v = $&g2b"
+if (f1a lt 0.1) | (f2a lt 0.1) | (f1b lt 0.1) | (f2b lt 0.1)
   echo "Error: a bias core did not start (VBN below 0.1 V at the end)"
   quit 1
 end
-* 1 while a case is outside any of its bands
-let out_a = (abs(v(xa.ib1)/vbn1_f_a - 1) gt 0.02) + (abs(v(xa.ib2)/vbn2_f_a - 1) gt 0.02) + (abs(c1_a - cm1_f_a) gt 0.01) + (abs(c2_a - cm2_f_a) gt 0.01)
-let out_b = (abs(v(xb.ib1)/vbn1_f_b - 1) gt 0.02) + (abs(v(xb.ib2)/vbn2_f_b - 1) gt 0.02) + (abs(c1_b - cm1_f_b) gt 0.01) + (abs(c2_b - cm2_f_b) gt 0.01)
-let in_a = out_a lt 0.5
-let in_b = out_b lt 0.5
-* the last time each case entered its bands for good
-meas tran ta_last when in_a=0.5 rise=last
-meas tran tb_last when in_b=0.5 rise=last
-let settle_a_us = ta_last*1e6
-let settle_b_us = (tb_last - 3u)*1e6
+* the last cycle at which each case was outside a band
+let la = -1
+let lb = -1
+let k = 0
+while k < 61
+  let i = k*125 + 122
+  if (abs(b1a[i]/f1a - 1) gt 0.02) | (abs(b2a[i]/f2a - 1) gt 0.02) | (abs(c1a[i] - g1a) gt 0.01) | (abs(c2a[i] - g2a) gt 0.01)
+    let la = k
+  end
+  if (abs(b1b[i]/f1b - 1) gt 0.02) | (abs(b2b[i]/f2b - 1) gt 0.02) | (abs(c1b[i] - g1b) gt 0.01) | (abs(c2b[i] - g2b) gt 0.01)
+    let lb = k
+  end
+  let k = k + 1
+end
+let settle_a_us = ((la + 1)*390.625e-9 + 381.25e-9)*1e6
+let settle_b_us = ((lb + 1)*390.625e-9 + 381.25e-9 - 3e-6)*1e6
 let settle_us = settle_a_us
 if settle_b_us gt settle_a_us
   let settle_us = settle_b_us

@@ -3,7 +3,7 @@
 # the corner's supply and temperature measures, on the two integrators with the loop open
 # (chip::openloop: bias core, clock generator, DAC and both integrators, BIT from the bench):
 #   amp1_gain_db   gain of amp1 at output common mode, from a clocked slow differential staircase
-#                  of x1 with the CMFB running: 16 mV steps down, up and down again over +-0.8 V;
+#                  of x1 with the CMFB running: 24 mV steps down, up and down again over about +-0.85 V;
 #                  at the end of each PH2 the summing-node voltage e = sp_p - sp_n and x1 are read.
 #                  Up and down legs differ by a step-direction part of e (the residue of each
 #                  step); their mean at equal x1 is the static curve e(x1), and the gain is
@@ -20,8 +20,8 @@ set ::amp_stab [file join [file dirname [info script]] stab.tcl]
 
 namespace eval amp {
     variable rst 5
-    variable step 0.04     ;# |u - v| in V differential: x1 moves 16 mV a cycle
-    variable legs {50 100 50}
+    variable step 0.06     ;# |u - v| in V differential: x1 moves 24 mV a cycle
+    variable legs {36 72 36}
 }
 
 proc amp::staircase {c code} {

@@ -19,7 +19,7 @@ namespace eval spice {
     # KLU solver, stop the whole chip with 'timestep too small' (see notes/sim-whole-chip.md).
     variable opts [dict create \
         precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15" \
-        chip    ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15 trtol=30"]
+        chip    ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-12 trtol=30"]
 }
 
 proc spice::under_signoff {} {
