@@ -15,8 +15,9 @@
 * settle_b_us from t0; settle_us is the worse.
 * Prints the settled operating points beside them (R4).
 .param t0=3u tstop=24u tclk=390.625n
-* whole-chip transient: a looser truncation-error factor, as in tcl/spice.tcl (chip)
-.option trtol=30 gmin=1e-12
+* the default truncation-error factor: with trtol 30 the power-up from zero stops with
+* "timestep too small" (see the note on whole-chip transients)
+.option trtol=7
 .include $ROOT/spice/isldsm_int1.sp
 .include $ROOT/spice/isldsm_int2.sp
 .include $ROOT/spice/isldsm_comp.sp

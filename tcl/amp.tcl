@@ -3,10 +3,11 @@
 # the corner's supply and temperature measures, on the two integrators with the loop open
 # (chip::openloop: bias core, clock generator, DAC and both integrators, BIT from the bench):
 #   amp1_gain_db   gain of amp1 at output common mode, from a clocked slow differential staircase
-#                  of x1 with the CMFB running: 24 mV steps down, up and down again over about +-0.85 V;
-#                  at the end of each PH2 the summing-node voltage e = sp_p - sp_n and x1 are read.
-#                  Up and down legs differ by a step-direction part of e (the residue of each
-#                  step); their mean at equal x1 is the static curve e(x1), and the gain is
+#                  of x1 with the CMFB running: 24 mV steps, down to -0.96 V (a prelude, not used),
+#                  up to +0.96 V and down to -0.96 V again; at the end of each PH2 the summing-node
+#                  voltage e = sp_p - sp_n and x1 are read. The up and down legs differ by a
+#                  step-direction part of e (a lagging level-shift refresh: see the note on the
+#                  staircase); their mean at equal x1 is the static curve e(x1), and the gain is
 #                  -dx1/de from local straight-line fits (+-50 mV windows).
 #   amp1_swing_vpp the range of x1 (differential, peak to peak) over which that gain stays within
 #                  6 dB of its value at x1 = 0
@@ -21,7 +22,7 @@ set ::amp_stab [file join [file dirname [info script]] stab.tcl]
 namespace eval amp {
     variable rst 5
     variable step 0.06     ;# |u - v| in V differential: x1 moves 24 mV a cycle
-    variable legs {36 72 36}
+    variable legs {40 80 80}
 }
 
 proc amp::staircase {c code} {
@@ -87,13 +88,12 @@ proc amp::interp {pts x} {
 
 # Static curve on a grid: the mean of a down leg and an up leg where both exist.
 proc amp::static_curve {legs_xe} {
-    lassign $legs_xe down up down2
+    lassign $legs_xe prelude up down
     set curve {}
-    for {set i -90} {$i <= 90} {incr i} {
+    for {set i -96} {$i <= 96} {incr i} {
         set x [expr {$i * 0.01}]
         set eu [amp::interp $up $x]
         set ed [amp::interp $down $x]
-        if {$ed eq ""} { set ed [amp::interp $down2 $x] }
         if {$eu ne "" && $ed ne ""} {
             lappend curve [list $x [expr {($eu + $ed) / 2.0}] [expr {($ed - $eu) / 2.0}]]
         }
@@ -122,12 +122,12 @@ proc amp::gain_and_swing {curve} {
     set a0 [amp::gain_at $curve 0.0]
     if {$a0 eq "" || $a0 <= 0} { error "amp: no gain at x1 = 0 from the staircase" }
     set hi ""; set lo ""
-    for {set i 0} {$i <= 90} {incr i} {
+    for {set i 0} {$i <= 96} {incr i} {
         set g [amp::gain_at $curve [expr {$i * 0.01}]]
         if {$g eq "" || $g < $a0 / 2.0} { break }
         set hi [expr {$i * 0.01}]
     }
-    for {set i 0} {$i >= -90} {incr i -1} {
+    for {set i 0} {$i >= -96} {incr i -1} {
         set g [amp::gain_at $curve [expr {$i * 0.01}]]
         if {$g eq "" || $g < $a0 / 2.0} { break }
         set lo [expr {$i * 0.01}]

@@ -8,6 +8,9 @@
 #   power_uw      VDDA, VDDD, the three reference sources and the clock source, over the 288 cycles
 #   x1_pk_vpp, x2_pk_vpp   peak-to-peak of the integrator outputs (differential)
 #   ideal_track_err_fs     the same figure for the ideal loop equations on the same input
+#   held_ratio_min, held_ratio_max  the VDDA current with the trim code held at 1.08 and 1.32 V and
+#                  0 and 70 C, against the trimmed current (R2; this bench runs once a corner, the
+#                  first sample, so the held grid is here and not in the trim row's samples)
 # and writes the bitstream (one 0/1 per cycle) to OUTFILE.
 
 source [file join [file dirname [info script]] trim.tcl]
@@ -107,8 +110,11 @@ proc mod::main {argv} {
     }
     # a third argument holds a given code instead of trimming (design work; not under signoff)
     set code [lindex $argv 2]
+    set i_trim ""
     if {[info exists ::env(SIGNOFF_CORNER)] || ![string is integer -strict $code]} {
-        set code [dict get [trim::search [trim::at_tester $c]] code]
+        set tr [trim::search [trim::at_tester $c]]
+        set code [dict get $tr code]
+        set i_trim [dict get $tr iana_ua]
     }
     puts "trim_code = $code"
     set figs [mod::run $c $code]
@@ -136,6 +142,16 @@ proc mod::main {argv} {
     puts "x1_pk_vpp = [format %.4f [expr {[spice::fig $figs x1d_max] - [spice::fig $figs x1d_min]}]]"
     puts "x2_pk_vpp = [format %.4f [expr {[spice::fig $figs x2d_max] - [spice::fig $figs x2d_min]}]]"
     puts "ideal_track_err_fs = [format %.5f [mod::track_err [mod::ideal $u] $u]]"
+    if {$i_trim ne ""} {
+        set lo 1e9; set hi 0
+        foreach h [trim::held [trim::at_tester $c] $code $i_trim] {
+            lassign $h hv ht i ratio
+            puts "held at $hv V, $ht C: iana_ua = [format %.4f $i], ratio = [format %.4f $ratio]"
+            set lo [expr {min($lo, $ratio)}]; set hi [expr {max($hi, $ratio)}]
+        }
+        puts "held_ratio_min = [format %.4f $lo]"
+        puts "held_ratio_max = [format %.4f $hi]"
+    }
     puts "power_uw = [format %.3f [expr {1e6 * $p}]]"
     puts "track_err_fs = [format %.5f [mod::track_err $v $u]]"
 }

@@ -15,11 +15,12 @@ namespace eval spice {
     variable root $::corner::root
     variable kit_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     # Precise: leaf benches, the amp staircase, loop gains, noise. Whole-chip transients use
-    # 'chip': a looser truncation-error factor (trtol 30), about 1.5x faster. reltol 1e-3, and the
-    # KLU solver, stop the whole chip with 'timestep too small' (see notes/sim-whole-chip.md).
+    # 'chip': ngspice's default gmin. trtol 30 (1.5x faster), reltol 1e-3 and the KLU solver
+    # each stop the whole chip with 'timestep too small' somewhere (see the note on whole-chip
+    # transients).
     variable opts [dict create \
         precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15" \
-        chip    ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-12 trtol=30"]
+        chip    ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-12"]
 }
 
 proc spice::under_signoff {} {

@@ -15,7 +15,7 @@ namespace eval trim {
     # VDDA current of the typical corner at code 16, 1.2 V, 27 C (schematic, `make trim CORNER=tt`
     # at nominal mismatch; the run's figure i16_ua).
     variable TARGET_UA 14.49
-    variable rst 3              ;# cycles of RST before the first window
+    variable rst 2              ;# cycles of RST before the first window
     variable win 8              ;# cycles a window
     variable agree 0.005        ;# two successive windows within 0.5 %
     variable max_cycles 64

@@ -13,7 +13,9 @@ mod bench alone (288 cycles plus the trim) would take about 35 minutes a corner,
 | KLU | 4.2 s a cycle; 'timestep too small' after 69 cycles with trtol 30 (node vcm) |
 | reltol 1e-3 (with or without KLU) | 'timestep too small' after 17 cycles (node vrefp, node ib2) |
 | trtol 30, sparse solver, gmin 1e-15 | 2.9 s a cycle; at ss_cold 'timestep too small' after 93 cycles (node vcm) |
-| trtol 30, sparse solver, gmin 1e-12 (ngspice's default) | 2.8 s a cycle; ss_cold 102 cycles and tt 293 cycles without a failure |
+| trtol 30, sparse solver, gmin 1e-12 (ngspice's default) | 2.8 s a cycle; tt 293 cycles without a failure, ss_cold 'timestep too small' after 106 cycles (node vcm) |
+| trtol 30, gmin 1e-12, rshunt 1e14 | 'timestep too small' after 14 cycles at ss_cold |
+| default trtol 7, sparse solver, gmin 1e-12 | about 4 s a cycle; ss_cold past 110 cycles without a failure |
 
 ## Cause
 The kit's PSP models dominate: about 370 MOS at 9-11 ms a time point. The truncation-error
@@ -21,7 +23,12 @@ control on the clock edges and the comparator's regeneration sets most time poin
 Newton tolerances make the kit's MOS stop with 'timestep too small', as the kit notes warn.
 
 ## Fix
-Whole-chip transients (mod, trim, start-up, the cycle-cost run) use trtol 30 with reltol 1e-4,
-gmin 1e-12 and the sparse solver ('chip' options in tcl/spice.tcl); leaf benches, the amp staircase, loop gains and
-noise keep the default truncation error. The trim's current windows stop at two 8-cycle windows
+Whole-chip transients (mod, trim, start-up, the cycle-cost run) use reltol 1e-4, the default
+trtol, gmin 1e-12 and the sparse solver ('chip' options in tcl/spice.tcl); leaf benches, the amp
+staircase, loop gains and noise keep gmin 1e-15. The faster trtol 30 is given up: a run that stops
+is worth nothing. The trim's current windows stop at two 8-cycle windows
 that agree (most codes), so one trial costs 19 cycles. .ci/run prints the cycle cost at tt.
+
+The start-up bench (power-up from zero, uic) stops with 'timestep too small' with trtol 30 (node
+vdda_a after 4.7 us with gmin 1e-15, after 6.3 us with gmin 1e-12, tt); with the default trtol 7 it
+runs through. It keeps trtol 7.
