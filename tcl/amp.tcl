@@ -17,7 +17,7 @@
 # and prints the operating point beside them (R4): tail drop, source drop, CMFB node, output CM.
 
 source [file join [file dirname [info script]] trim.tcl]
-set ::amp_stab [file join [file dirname [info script]] stab.tcl]
+source [file join [file dirname [info script]] stab.tcl]
 
 namespace eval amp {
     variable rst 5
@@ -171,13 +171,8 @@ proc amp::main {argv} {
     lassign [amp::residual $c $code] res stepv
     puts "int1_step_v = [format %.4f $stepv]"
     puts "int1_residual_pct = [format %.4f $res]"
-    if {[file exists $::amp_stab]} {
-        source $::amp_stab
-        set m [stab::margins $c $code]
-        dict for {k v} $m { puts "$k = $v" }
-    } else {
-        error "amp: the stability procedures (tcl/stab.tcl) are missing"
-    }
+    set m [stab::margins $c $code]
+    dict for {k v} $m { puts "$k = $v" }
     puts "amp1_swing_vpp = [format %.4f $sw]"
     puts "amp1_gain_db = [format %.3f [expr {20 * log10($a0)}]]"
 }
