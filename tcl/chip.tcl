@@ -34,7 +34,7 @@ proc chip::circuit {code input rst} {
         default { error "chip: unknown input '$input'" }
     }
     lappend L "rinp inps inp 1k" "rinn inns inn 1k"
-    lappend L "vclk clks 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
+    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
     for {set k 0} {$k < 5} {incr k} {
         set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
@@ -59,15 +59,15 @@ proc chip::power_meas {t0 t1} {
     return [join $L \n]
 }
 
-# Starting hints for the operating point at t = 0 (CLK low: the PH2 family high). The clock
-# generator's cross-coupled gates have no unique DC solution without them, and at ss_cold the
-# operating point then fails (a hint, not a constraint: the solution is still ngspice's).
+# The run starts in PH1 (CLK high from t = 0; its first edge falls at T/2): with RST held, every
+# switched-capacitor node then has a DC path. Started in PH2, the shorted bottom plates of Cs2x
+# float at DC and the operating point fails at ss_cold and fs_cold (see the note on whole-chip
+# transients). The hints below give the clock generator's cross-coupled gates the PH1 state
+# (a hint, not a constraint: the solution is still ngspice's).
 proc chip::nodeset {p} {
     set L {}
-    foreach n {ph1 ph1d ckc} { lappend L "v(${p}$n)=0" }
-    foreach n {ph1b ph1db} { lappend L "v(${p}$n)={vddd}" }
-    foreach n {ph2 ph2d} { lappend L "v(${p}$n)={vddd}" }
-    foreach n {ph2b ph2db} { lappend L "v(${p}$n)=0" }
+    foreach n {ph1 ph1d ph2b ph2db} { lappend L "v(${p}$n)={vddd}" }
+    foreach n {ph1b ph1db ph2 ph2d} { lappend L "v(${p}$n)=0" }
     return ".nodeset [join $L]"
 }
 
@@ -102,7 +102,7 @@ proc chip::openloop {code input bit rst} {
         default { error "chip: unknown input '$input'" }
     }
     lappend L "rinp inps inp 1k" "rinn inns inn 1k"
-    lappend L "vclk clks 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
+    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
     if {[llength $bit] == 1} {
         set b [expr {$bit ? "{vddd}" : "0"}]

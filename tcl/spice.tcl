@@ -134,7 +134,7 @@ proc spice::figures {log dir may_fail} {
             }
         }
         if {[regexp {^\s*(\S+)\s*=\s*failed} $line -> k] ||
-            [regexp {meas.*failed.*'?(\w+)'?} $line -> k] ||
+            [regexp {^\s*meas\s+\w+\s+(\w+)\s.*failed!} $line -> k] ||
             [regexp {Error: measure\s+(\S+)} $line -> k]} {
             if {[lsearch -exact $may_fail [string tolower $k]] < 0} {
                 error "spice: measure $k failed in $dir/run.log"

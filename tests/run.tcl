@@ -54,8 +54,13 @@ set e [mod::track_err [lrepeat 288 1] $u]
 check filters/stuck [expr {$e > 0.3}] "a stuck bitstream gave only $e FS"
 
 # ---- runner
-set rc [catch {spice::figures "x_v = 1.0\nmeas tran y failed!\n" /tmp {}} msg]
-check runner/failed_meas $rc "a failed measure was not caught"
+# the two lines ngspice 45 prints for a measure that fails (seen in a run of a failing .meas)
+set rc [catch {spice::figures "x_v = 1.0\n meas tran y when v(a)=5 failed!\n" /tmp {}} msg]
+check runner/failed_meas $rc "a failed measure (meas ... failed!) was not caught"
+set rc [catch {spice::figures "x_v = 1.0\nError: measure  y  when(WHEN) : out of interval\n" /tmp {}} msg]
+check runner/failed_meas_error $rc "a failed measure (Error: measure) was not caught"
+set rc [catch {spice::figures "x_v = 1.0\n meas tran y when v(a)=5 failed!\n" /tmp {y}} msg]
+check runner/may_fail [expr {!$rc}] "a measure listed as may-fail stopped the run: $msg"
 set rc [catch {spice::fig [dict create a 1] b} msg]
 check runner/missing $rc "a missing figure was not caught"
 

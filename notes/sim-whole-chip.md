@@ -32,3 +32,12 @@ that agree (most codes), so one trial costs 19 cycles. .ci/run prints the cycle 
 The start-up bench (power-up from zero, uic) stops with 'timestep too small' with trtol 30 (node
 vdda_a after 4.7 us with gmin 1e-15, after 6.3 us with gmin 1e-12, tt); with the default trtol 7 it
 runs through. It keeps trtol 7.
+
+## The operating point at ss_cold and fs_cold
+The first sign-off run's trims at ss_cold and fs_cold stopped at t = 0: gmin and source stepping
+failed and the transient operating point gave 'timestep too small' (node vcm); more operating-point
+iterations and hints for the comparator's latch and the bias core did not help. The runs started
+with CLK low, in PH2, where Cs2x's bottom plates are shorted to each other and to nothing else:
+a node pair with no DC path, held only by junction leakage, which the slow process at 27 C makes too
+small. Started with CLK high (PH1: the plates on x1, which RST holds at VCM) the same ss_cold deck
+converges and runs; so does a power-up from zero (uic). The chip benches now start in PH1.
