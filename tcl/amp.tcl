@@ -3,7 +3,7 @@
 # the corner's supply and temperature measures, on the two integrators with the loop open
 # (chip::openloop: bias core, clock generator, DAC and both integrators, BIT from the bench):
 #   amp1_gain_db   gain of amp1 at output common mode, from a clocked slow differential staircase
-#                  of x1 with the CMFB running: 24 mV steps, down to -0.96 V (a prelude, not used),
+#                  of x1 with the CMFB running: 32 mV steps, down to -0.96 V (a prelude, not used),
 #                  up to +0.96 V and down to -0.96 V again; at the end of each PH2 the summing-node
 #                  voltage e = sp_p - sp_n and x1 are read. The up and down legs differ by a
 #                  step-direction part of e (a lagging level-shift refresh: see the note on the
@@ -21,8 +21,8 @@ source [file join [file dirname [info script]] stab.tcl]
 
 namespace eval amp {
     variable rst 5
-    variable step 0.06     ;# |u - v| in V differential: x1 moves 24 mV a cycle
-    variable legs {40 80 80}
+    variable step 0.08     ;# |u - v| in V differential: x1 moves 32 mV a cycle
+    variable legs {30 60 60}
 }
 
 proc amp::staircase {c code} {
@@ -158,7 +158,7 @@ proc amp::main {argv} {
     }
     set code [lindex $argv 1]
     if {[info exists ::env(SIGNOFF_CORNER)] || ![string is integer -strict $code]} {
-        set code [dict get [trim::search [trim::at_tester $c]] code]
+        set code [dict get [trim::search [trim::at_tester $c] amp] code]
     }
     puts "trim_code = $code"
     lassign [amp::staircase $c $code] figs legs_xe

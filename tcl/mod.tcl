@@ -112,7 +112,7 @@ proc mod::main {argv} {
     set code [lindex $argv 2]
     set i_trim ""
     if {[info exists ::env(SIGNOFF_CORNER)] || ![string is integer -strict $code]} {
-        set tr [trim::search [trim::at_tester $c]]
+        set tr [trim::search [trim::at_tester $c] mod]
         set code [dict get $tr code]
         set i_trim [dict get $tr iana_ua]
     }

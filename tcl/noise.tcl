@@ -367,7 +367,7 @@ proc noise::main {argv} {
     }
     set code [lindex $argv 1]
     if {[info exists ::env(SIGNOFF_CORNER)] || $code eq ""} {
-        set code [dict get [trim::search [trim::at_tester $c]] code]
+        set code [dict get [trim::search [trim::at_tester $c] noise] code]
     } elseif {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "the code must be an integer 0..31, not '$code'"
     }

@@ -509,7 +509,7 @@ proc stab::main {argv} {
     }
     set code [lindex $argv 1]
     if {![string is integer -strict $code]} {
-        set code [dict get [trim::search [trim::at_tester $c]] code]
+        set code [dict get [trim::search [trim::at_tester $c] stab] code]
     }
     if {$code < 0 || $code > 31} { error "code $code is outside 0..31" }
     puts "trim_code = $code"

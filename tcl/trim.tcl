@@ -133,7 +133,7 @@ proc trim::main {argv} {
     }
     set t [trim::at_tester $c]
     puts "trim: corner [dict get $c name], process [dict get $c process], at 1.2 V and 27 C, target [format %.4f $trim::TARGET_UA] uA"
-    set r [trim::search $t]
+    set r [trim::search $t trim]
     if {[dict get $r saturated]} {
         puts "trim: SATURATED at code [dict get $r code]"
     }

@@ -19,6 +19,6 @@ back over about 14 cycles.
 
 ## Fix (measurement)
 The static curve is the mean of an up leg and a down leg at equal x1, each sweeping the whole range
-after a prelude leg that is not used (the amp bench: 24 mV steps, legs of 40, 80 and 80 cycles); the
+after a prelude leg that is not used (the amp bench: 32 mV steps, legs of 30, 60 and 60 cycles); the
 half difference is printed at x1 = 0 as e_step_part_mv. The design question stays open: a larger
 level-shift capacitor against the PMOS gate, or a faster refresh, would shrink it.
