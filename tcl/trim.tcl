@@ -55,7 +55,7 @@ proc trim::windows {c code n tag} {
 # The settled VDDA current (uA) at code: the later of the first two successive windows that agree.
 proc trim::measure_current {c code {tag t}} {
     variable agree; variable max_cycles; variable win
-    foreach n [list [expr {2 * $win}] $max_cycles] {
+    foreach n [list [expr {3 * $win}] $max_cycles] {
         set ws [trim::windows $c $code $n $tag]
         for {set k 1} {$k < [llength $ws]} {incr k} {
             set a [lindex $ws [expr {$k - 1}]]

@@ -26,8 +26,9 @@ Newton tolerances make the kit's MOS stop with 'timestep too small', as the kit 
 Whole-chip transients (mod, trim, start-up, the cycle-cost run) use reltol 1e-4, the default
 trtol, gmin 1e-12 and the sparse solver ('chip' options in tcl/spice.tcl); leaf benches, the amp
 staircase, loop gains and noise keep gmin 1e-15. The faster trtol 30 is given up: a run that stops
-is worth nothing. The trim's current windows stop at two 8-cycle windows
-that agree (most codes), so one trial costs 19 cycles. .ci/run prints the cycle cost at tt.
+is worth nothing. The trim's first run of a code is 24 cycles after RST (three 8-cycle windows): in the first sign-off
+run, runs of 16 cycles needed the 64-cycle rerun for about 40 % of the codes, since the first
+window after RST still settles by 0.5-0.9 %; the second and third agree. .ci/run prints the cycle cost at tt.
 
 The start-up bench (power-up from zero, uic) stops with 'timestep too small' with trtol 30 (node
 vdda_a after 4.7 us with gmin 1e-15, after 6.3 us with gmin 1e-12, tt); with the default trtol 7 it
