@@ -35,7 +35,9 @@ cqb qb 0 80f
 .control
 set num_threads=1
 save v(vdds) v(clk) v(outp) v(outn) v(q) v(qb) v(inp) v(inn) i(vdds)
-tran 0.05n 1200n
+* the run ends at 1000 ns, after the last measured window (790 ns): to 1200 ns ngspice stopped at
+* 1192 ns with "timestep too small" (node vddl#branch, tt), in a cycle that nothing measures
+tran 0.05n 1000n
 * waveforms normalised to the supply, so that the thresholds hold at every corner
 let vsup = v(vdds)
 let ck = v(clk) / vsup

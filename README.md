@@ -33,25 +33,51 @@ cycle, a PMOS: split N/P gate bias, so source and tail keep about 100 mV at ever
 branches on the bias core's current give VBN (tail gates), VICM (input common mode), VCASN, VPG and
 VBP (the CMFB's reference). A switched-capacitor CMFB drives the source PMOS; RST presets it.
 
-## Results (schematic; each figure with its bench, corner and run)
+## Results (schematic)
 
-| figure | value | limit | bench, corner | run |
-|---|---|---|---|---|
-| function_typical: track_err_fs (sinc2(32) error, 288 cycles, 2.07 kHz at -6 dBFS) | 0.00198 FS | <= 0.02 | mod, tt (code 16) | signoff sim mod --corner tt, 2026-12-23 |
-| function: track_err_fs, trim held | 0.0019 / 0.00196 / 0.00219 / 0.00209 FS | <= 0.02 | mod, ss_cold / ff_hot / sf_hot / fs_cold (codes 25 / 9 / 17 / 15) | signoff sim mod at each corner, 2026-12-23 |
-| power_uw (VDDA 17.38, VDDD 2.61, references 0.86, clock 0.003) | 20.86 uW | <= 25 | mod, tt | signoff sim mod --corner tt, 2026-12-23 |
-| x1 / x2 peaks (differential, peak to peak) | 1.143 / 0.865 Vpp at tt; 1.105 / 0.966 at ss_cold; 1.143 / 0.850 at ff_hot | (R5: against the swing) | mod, each corner | signoff sim mod at each corner, 2026-12-23 |
-| held-code VDDA current over 1.08-1.32 V, 0-70 C, against trimmed | 0.847-1.217 at tt; 0.836-1.234 worst (ss_cold) | 0.75-1.35 (project row) | mod, each corner | signoff sim mod at each corner, 2026-12-23 |
-| amp1_gain_db, at output common mode | 47.87 dB tt; 46.54 ss_cold; 44.01 ff_hot | >= 38 | amp, staircase | signoff run (first, stopped) amp at tt; signoff sim amp at ss_cold, ff_hot, 2026-12-23 |
-| amp1_swing_vpp, at 6 dB gain loss | 1.14 Vpp tt; 1.09 ss_cold; 1.29 ff_hot | >= 0.9 at ss_cold | amp, staircase | as above |
-| amp1 / amp2 differential phase margin (integrating phase) | 88.8 / 91.5 deg tt; 90.3 / 92.3 ss_cold; 88.3 / 91.3 ff_hot | >= 60 | amp (stab), .ac with step-response check (no overshoot: >= 76 deg, agree = 1) | as above |
-| amp1 / amp2 common-mode phase margin | 109.7 / 98.4 deg tt; 130.7 / 103.8 ss_cold; 107.6 / 100.5 ff_hot | >= 45 | amp (stab) | as above |
-| int1_residual_pct after a 1.5 FS step (R1) | 0.0101 % tt; 0.0689 % ss_cold; 0.0056 % ff_hot | <= 0.1 (project row) | amp | as above |
-| trim: code and iana_err_pct at 1.2 V, 27 C | tt codes 16-17, err 0.01-1.16 %; ss_cold codes 22-28, err <= 0.83 %, spread -11.9 % at code 16 | <= 10 % | trim, 4 mismatch samples | signoff run (first, stopped), trim samples at tt and ss_cold, 2026-12-23 |
-| noise vin_uvrms, 20 Hz-10 kHz (estimate: kT/C 14.17, amp1 in band 16.60, amp1 sampled 9.12, int2 and comparator 3.85 uV) | 23.97 uV | <= 25 | noise, tt at 70 C | signoff sim noise --corner tt, 2026-12-23 |
-| startup settle_us (worse of a 2 us ramp and the bias core released from its zero-current state) | 13.40 us tt; 14.57 ss_cold; 14.96 fs_cold | <= 20 | startup | make startup CORNER=tt; signoff sim startup at ss_cold, fs_cold, 2026-12-23 |
-| bias core alone, settle_us | 3.25 us ss_cold | <= 10 (project row) | bias_startup (leaf bench) | signoff sim bias_startup --corner ss_cold, 2026-12-23 |
-| sndr, agreement, logic and flow rows | not built yet |  |  | signoff/pending |
+The table of the sign-off run that .ci/run made on a clean clone on 2026-12-23 (signoff run
+signoff/isldsm.toml; its spec/table.md): each row's worst figure over the corners and mismatch
+samples that the row names, where it fell, and its range. Benches: amp (gain, swing, phase margins,
+int1 residue), trim, noise, mod (function, power, held currents), startup, bias_startup.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| first amplifier DC gain at output common mode, trim held; extracted layout once drawn | at least 38 | 44.01 | dB | ff_hot | 44.01 | 46.542 | met on the schematic |
+| first amplifier differential swing at 6 dB gain loss, peak to peak, trim held | at least 0.9 | 1.09 | V | ss_cold | 1.09 | 1.09 | met on the schematic |
+| analog supply current after the production trim, from the typical target, at 1.2 V and 27 C, schematic | at most 10 |  | % |  |  |  | not measured |
+| input-referred noise 20 Hz to 10 kHz, estimate from kT/C and the amplifier's .noise, schematic | at most 25 | 23.967 | uV | tt temp=70 | 23.967 | 23.967 | met on the schematic |
+| model SNDR at -6 dBFS and 2.07 kHz, 65,536 points, trim code held from 1.2 V and 27 C | at least 72 |  | dB |  |  |  | not measured |
+| whole modulator on transistors at 1.2 V, clocks and references included | at most 25 | 20.856 | uW | tt | 20.856 | 20.856 | met on the schematic |
+| bitstream mean, model against transistors, DC at +-FS/4, 256 cycles after 32 | at most 0.03 |  | FS |  |  |  | not measured |
+| sndr_typical | at least 78 |  | dB |  |  |  | not measured (stretch) |
+| thd_typical | at most -80 |  | dB |  |  |  | not measured (stretch) |
+| whole modulator on transistors, 288 cycles, 2.07 kHz at -6 dBFS: rms error of the sinc2(32)-filtered bitstream against the same filter of the input | at most 0.02 | 0.00198 | FS | tt | 0.00198 | 0.00198 | met on the schematic |
+| the same at every corner, trim code held from 1.2 V and 27 C | at most 0.02 | 0.00219 | FS | sf_hot | 0.0019 | 0.00219 | met on the schematic |
+| first integrator's differential loop in its integrating phase | at least 60 | 88.28 | deg | ff_hot | 88.28 | 90.3 | met on the schematic |
+| first amplifier's common-mode feedback loop | at least 45 | 107.57 | deg | ff_hot | 107.57 | 133.78 | met on the schematic |
+| second integrator's differential loop in its integrating phase | at least 60 | 91.3 | deg | ff_hot | 91.3 | 92.29 | met on the schematic |
+| second amplifier's common-mode feedback loop | at least 45 | 98.38 | deg | tt | 98.38 | 110.46 | met on the schematic |
+| from a supply ramp with clocks running, until both amplifiers' bias and output common modes settle | at most 20 | 17.694 | us | sf_hot | 13.397 | 17.694 | met on the schematic |
+| self-checking bench of the logic around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| violations after the kit's stock OpenROAD flow routes the logic | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold_slow | at least 0 |  | ns |  |  |  | not measured |
+| flow_setup_fast | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold_fast | at least 0 |  | ns |  |  |  | not measured |
+| first integrator's residue at the end of PH2 after a 1.5 FS step (design review R1) | at most 0.1 | 0.0689 | % | ss_cold | 0.0056 | 0.0689 | met on the schematic |
+| VDDA current with the trim code held over 1.08-1.32 V and 0-70 C, lowest against trimmed (R2) | at least 0.75 | 0.8359 |  | ss_cold | 0.8359 | 0.8562 | met on the schematic |
+| VDDA current with the trim code held over 1.08-1.32 V and 0-70 C, highest against trimmed (R2) | at most 1.35 | 1.2337 |  | ss_cold | 1.21 | 1.2337 | met on the schematic |
+| the trim search does not end at code 0 or 31 (R3) | at most 0 | 0 |  | tt temp=27 vdd=1.2 vddd=1.2 sample 1 | 0 | 0 | met on the schematic |
+| one code step at the chosen code, against the current there (R3) | at most 8 | 2.388 | % | tt temp=27 vdd=1.2 vddd=1.2 sample 1 | 1.748 | 2.388 | met on the schematic |
+| the bias core alone starts from a supply ramp and from its forced zero-current state (its share of the start-up row; second design review, case 2) | at most 10 | 3.6368 | us | sf_hot | 2.8502 | 3.6368 | met on the schematic |
+
+The trim row is not measured: one of its 20 runs (ss_cold, mismatch sample 2) stopped in ngspice
+(signoff/pending; the other 19 trims end within 0.02-1.27 % of the target, codes 7-27, steps
+1.7-2.6 %). Per corner from the same run: trim codes 16 (tt), 25 (ss_cold), 9 (ff_hot), 17
+(sf_hot), 15 (fs_cold); x1/x2 peaks 1.143/0.865 Vpp at tt, 1.105/0.966 at ss_cold, 1.143/0.850 at
+ff_hot; noise terms at tt, 70 C: kT/C 14.17, amp1 in band 16.60, amp1 sampled 9.12, int2 and
+comparator 3.85 uV; power at tt: VDDA 17.38, VDDD 2.61, references 0.86 uW.
 
 Figures come from the schematic (xschem leaves netlisted with junction areas and estimated wire
 loads); none comes from the model or an extracted layout yet. Noise is an estimate from .noise and

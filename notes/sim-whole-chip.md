@@ -42,3 +42,11 @@ with CLK low, in PH2, where Cs2x's bottom plates are shorted to each other and t
 a node pair with no DC path, held only by junction leakage, which the slow process at 27 C makes too
 small. Started with CLK high (PH1: the plates on x1, which RST holds at VCM) the same ss_cold deck
 converges and runs; so does a power-up from zero (uic). The chip benches now start in PH1.
+
+## Still open: a trim trial that stops at ss_cold
+In the sign-off run of CI on 2026-12-23, the trim at ss_cold, mismatch sample 2, stopped at code 23
+(the fifth trial) with 'timestep too small' 8 us into the run (node vcm), with the options above;
+the other trials of that search and the other samples ran. The inputs are shorted in the trim, so
+x2 sits near zero and the comparator decides on microvolts: the latch's regeneration is the likely
+place where the step size collapses, not yet isolated. The rows that this run feeds stand in
+signoff/pending until it is.
