@@ -156,10 +156,7 @@ proc amp::main {argv} {
         if {[llength $argv] < 1} { error "usage: tclsh tcl/amp.tcl CORNER \[CODE\]" }
         set c [corner::resolve [lindex $argv 0]]
     }
-    set code [lindex $argv 1]
-    if {[info exists ::env(SIGNOFF_CORNER)] || ![string is integer -strict $code]} {
-        set code [dict get [trim::search [trim::at_tester $c] amp] code]
-    }
+    set code [dict get [trim::code_for $c [lindex $argv 1] amp] code]
     puts "trim_code = $code"
     lassign [amp::staircase $c $code] figs legs_xe
     foreach k {op_tail_v op_source_v op_vcmfb_v op_outcm_v} { puts "$k = [format %.4f [spice::fig $figs $k]]" }

@@ -109,13 +109,9 @@ proc mod::main {argv} {
         }
     }
     # a third argument holds a given code instead of trimming (design work; not under signoff)
-    set code [lindex $argv 2]
-    set i_trim ""
-    if {[info exists ::env(SIGNOFF_CORNER)] || ![string is integer -strict $code]} {
-        set tr [trim::search [trim::at_tester $c] mod]
-        set code [dict get $tr code]
-        set i_trim [dict get $tr iana_ua]
-    }
+    set tr [trim::code_for $c [lindex $argv 2] mod]
+    set code [dict get $tr code]
+    set i_trim [expr {[dict exists $tr iana_ua] ? [dict get $tr iana_ua] : ""}]
     puts "trim_code = $code"
     set figs [mod::run $c $code]
     set vdd [dict get $c vdd]

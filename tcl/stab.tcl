@@ -507,10 +507,7 @@ proc stab::main {argv} {
         if {[llength $argv] < 1} { error "usage: tclsh tcl/stab.tcl CORNER \[CODE\]" }
         set c [corner::resolve [lindex $argv 0]]
     }
-    set code [lindex $argv 1]
-    if {![string is integer -strict $code]} {
-        set code [dict get [trim::search [trim::at_tester $c] stab] code]
-    }
+    set code [dict get [trim::code_for $c [lindex $argv 1] stab] code]
     if {$code < 0 || $code > 31} { error "code $code is outside 0..31" }
     puts "trim_code = $code"
     dict for {k v} [stab::margins $c $code] { puts "$k = $v" }

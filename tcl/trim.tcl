@@ -107,6 +107,15 @@ proc trim::search {c {tag t}} {
     return $r
 }
 
+# The code a chip bench holds: under signoff, or with no integer code given, the trim at the
+# tester's conditions (its result dict); else the given code (design work), as {code N}.
+proc trim::code_for {c code tag} {
+    if {[info exists ::env(SIGNOFF_CORNER)] || ![string is integer -strict $code]} {
+        return [trim::search [trim::at_tester $c] $tag]
+    }
+    return [dict create code $code]
+}
+
 # The current with the code held over the supply and temperature extremes (R2), as ratios to the
 # trimmed current.
 proc trim::held {c code i_trim} {
