@@ -1,40 +1,135 @@
-Design review cases that held for the plan
-==========================================
+Design review table
+===================
 
-Cases from the second review of the plan (read against the plan and the specification; nothing was
-simulated in the review). Each case below held for the plan as it was written; the answer in the
-design and the run that shows it follow each.
+Every finding of the reviews of isldsm: the design review of the plan (R1-R6), the second review of
+the plan (S1-S2), the review of the first landing (C1-C11), and what the runs since then found
+(D1-D3). Severity: high (a row of the specification or CI fails), medium (a figure is wrong or
+unmeasured), low (a habit). The figures of each run are in the README's results table and in the
+notes named here; a bench named here runs in CI at every corner of its row unless said otherwise.
 
-1. Swing set by the thresholds, not the supply
-----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 40 24
 
-With both input devices of each inverter on one gate, each output can only move between
-VICM - VGSn + 4 UT and VICM + VSGp - 4 UT, a range fixed by the two thresholds. At ff_hot the two
-gate-source voltages shrink (fast process, 70 C) and the drops across the tail and the source grow
-far past their 100 mV, so both integrators would clip below the ideal loop's x1 (1.08 Vpp) and x2
-(1.3 Vpp) peaks, and the specification's swing row, taken at ss_cold only, would not show it.
-
-Answer in the design: the first amplifier and the second are built with split N/P gate bias from
-their first cut. Each input drives its NMOS directly (at VICM) and its PMOS through a level-shift
-capacitor that a small switched capacitor refreshes each cycle to VPG - VICM, where VPG comes from a
-replica of the input PMOS under a 100 mV drop from VDDA. Tail and source keep about 100 mV at every
-corner, and the swing is set by the supply less the two drops and the cascode.
-
-Runs: the amp bench prints amp1's swing at 6 dB gain loss at every corner, ff_hot included, and the
-mod bench prints the x1 and x2 peaks at every corner (the README's table and the project's review
-table give the latest figures).
-
-2. A start-up bench that passes with a dead start-up leg
---------------------------------------------------------
-
-The bias core (a beta-multiplier) has a stable zero-current state. A bench that only ramps the
-supply in 2 us from all nodes at zero can start the core through the charging currents of its
-nodes, with the start-up leg missing; with a slow battery or regulator ramp those currents vanish
-and the chip stays off.
-
-Answer in the design: the start-up bench runs a second case at each corner, with the supplies
-already up and the bias core held in its zero-current state (PMOS gates at VDDA, NMOS gates at VSS)
-by bench-only switches, then released; settle_us is the worse of the two cases. The bias core's own
-bench has the same two cases plus a control with the start-up leg disabled, which shows that at
-ss_cold nothing but the start-up leg starts the core. A planted fault (the start-up kick device's
-gate on the wrong net) must fail the start-up row.
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1: int1 cannot finish its charge transfer in PH2
+     - high
+     - Amplifier sized for it; the project's row int1_residual (at most 0.1 %). The drawn amp1 raised
+       it past the row twice (D1, D2); the layout was mended.
+     - amp bench, int1_residual, on the extracted amp1
+   * - R2: the held-code current collapses at 1.08 V and 0 C
+     - high
+     - Tail array and bias sized for it; the held grid (1.08/1.32 V, 0/70 C) once a corner.
+     - mod bench, held_current_low and held_current_high
+   * - R3: the trim range cannot reach the slow and fast corners
+     - high
+     - 5-bit binary tail array over a base; saturation is an error of the search.
+     - trim bench, 4 mismatch samples a corner: trim_range, trim_step, trim_current
+   * - R4: no bench can find an operating point with a switched-capacitor CMFB
+     - medium
+     - Operating points read from clocked transients at the end of PH2; .ac and .noise with the floating
+       nodes tied to those voltages; every figure printed beside its operating point.
+     - amp, stab, noise and startup benches print the operating point
+   * - R5: the integrators' peaks exceed the amplifiers' planned swing
+     - high
+     - Open: x1 on amp1's 6 dB-loss swing at tt and past it at ss_cold; amp2's swing unmeasured.
+       Listed (swing_margin, amp2_swing).
+     - mod bench (x1_pk_vpp, x2_pk_vpp) against the amp bench (amp1_swing_vpp)
+   * - R6: the CI time does not close
+     - high
+     - Trim as one continuing run, single-device switches, whole-chip options at ngspice's default
+       abstol and vntol: 121 to 73.9 minutes (CI of 2026-12-24, which failed on two stops, D4).
+       The issue's 50 minutes is not reached (doc/ci_budget.md).
+     - .ci/run prints chip cycles by bench, cycle_cost_s and ci_wall_time_min
+   * - S1: swing set by the thresholds, so both integrators clip at ff_hot
+     - high
+     - Split gate bias from the first cut: the PMOS through a refreshed level-shift capacitor, so tail
+       and source keep about 100 mV. amp2's staircase not built (listed: amp2_swing).
+     - amp bench, amp1_swing_vpp at every corner
+   * - S2: the start-up bench passes with a dead start-up leg
+     - high
+     - A second start-up case with the supplies up and the bias core held at zero current, then
+       released; the bias core's own bench; a planted fault on the start-up device's gate.
+     - startup (settle_us), bias_startup (bias_start), fault bias_kick_gate
+   * - C1: the tail bias is not the specified replica inverter
+     - medium
+     - Open in this landing; listed (tail_bias_replica).
+     - none yet
+   * - C2: x1 peaks on or past amp1's swing; amp2 unmeasured
+     - high
+     - Open; listed (swing_margin, amp2_swing).
+     - none yet beyond R5's
+   * - C3: noise margin 4 %
+     - medium
+     - Open; the total to 20 uV comes with C9; listed (noise_refresh).
+     - noise bench, vin_uvrms
+   * - C4: the level-shift refresh leaves a memory
+     - medium
+     - Open: printed, not cut, not yet in a model; listed (level_shift_memory).
+     - amp bench, e_step_part_mv
+   * - C5: a production trim dies in ngspice (ss_cold, sample 2)
+     - high
+     - Whole-chip options at ngspice's default abstol and vntol (the tighter ones left no Newton
+       margin at the VCM pin's 20 pF); a stop that still comes runs once more with a 5 % shorter
+       maximum step (D3). Not pinned to one device (notes, whole-chip transients).
+     - trim bench, all 20 samples; tests retry/*
+   * - C6: m= on an own subcircuit
+     - low
+     - Repeated instances.
+     - netlists (make test)
+   * - C7: the schematics are label grids
+     - medium
+     - The switches, amp1 and amp2 are wired schematics (stacks, pair, cascodes, tail array,
+       replicas, level shift and CMFB drawn; labels for supplies, clocks, bias and pins); the other
+       leaves follow with the next issue.
+     - make netlist gives the amplifiers' netlists unchanged (diff, and netgen: circuits match
+       uniquely); LVS of the drawn amp1 against the new schematic
+   * - C8: CI cost
+     - high
+     - As R6.
+     - as R6
+   * - C9: the level-shift refresh noise is not counted
+     - high
+     - Open; listed (noise_refresh): the noise row's pass leaves this term out.
+     - none yet
+   * - C10: the trim holds the supply, not the amplifiers
+     - medium
+     - Open; listed (amp_tail_trim).
+     - none yet
+   * - C11: the static gain hides a larger dynamic error
+     - medium
+     - Open, with C4; listed (level_shift_memory).
+     - amp bench, e_step_part_mv
+   * - D1: drawn amp1, INP coupled 0.6 fF to PH1B (0.02 fF for INN): 0.4 mV on x1 each PH1 edge,
+       int1_residual 0.17-0.22 % in CI
+     - high
+     - The VICM track, which shields the input track from the clock complements, runs the whole width
+       of the switch bank (VCM likewise) (notes, summing-node coupling).
+     - amp bench, int1_residual; amp::residual on signoff's extraction
+   * - D2: drawn amp1, the refresh plates beside the CMFB's switched capacitor: int1_residual
+       0.105 % at ss_cold
+     - high
+     - Refresh capacitors 0.5 um inward, the CMFB's 1 um outward: 0.093 % (7 % margin).
+     - as D1
+   * - D3: the held grid's run stops with 'Timestep too small' (fs_cold, 1.32 V, 0 C) in CI
+     - high
+     - No circuit cause (any small change of the step sequence passes); the run goes once more from
+       its start with a 5 % shorter maximum step; a second stop fails (notes, whole-chip transients).
+     - mod bench, held grid; tests retry/*
+   * - D4: whole-chip runs stop with 'Timestep too small' 0.3 ns into a falling CLK edge (mod
+       at ff_hot and its rerun; start-up deck at fs_cold, then at ff_hot; CI of 2026-12-24)
+     - high
+     - Open: about one stop in 200-300 cycles at ff_hot with the code held at 1.32 V and 70 C.
+       trtol 1 removed them from six 100-cycle runs but not from CI, and was taken out; the
+       solver, ITL4 and device bypass play no part. A stop that its rerun does not save fails CI.
+       Lead: a snapshot (snsave) loaded and resumed runs past the stop; not built yet.
+     - mod and startup benches at every corner (notes, whole-chip transients)
+   * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
+       and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
+     - medium
+     - Each block's shortest bench passed at all four, none needed a repair (int1's residue at most
+       0.079 % at code 16, BIT toggling in every 16-cycle run; schematic).
+     - make crossings, outside CI (doc/crossings.md)

@@ -5,35 +5,39 @@
 *         (EA: P side to VREFP, N side to VREFN; EB the opposite)              summing nodes
 *   so X1P - X1N moves by 0.4 (u - v) each PH2. The summing node sp_p (amp INP) feeds back from
 *   the amplifier's OUTN, so X1P = amp OUTN and X1N = amp OUTP.
-*   RST closes an NMOS switch (the PMOS of the gate held off: a reset has time) from each summing
+*   RST closes an NMOS switch (isldsm_swn: a reset has time) from each summing
 *   node to VICM and from each output to VCM: each Ci1 then
 *   holds VCM - VICM, the input and output common modes of the split-biased inverter.
 * Unit capacitor: cap_cmim 9u x 9u (about 125 fF): Cs1 = 6 units, Ci1 = 15 units, exact 0.4.
-* Switches: isldsm_tg, m=2 where the 1 kOhm source or a reference charges Cs1 (Ron x C <= 4 ns at
-* ss_cold, tb_tg), m=1 on the top plates and the reset.
+* Switches (tb_tg, Ron x C <= 4 ns with the 1 kOhm source on Cs1 at ss_cold): the inputs anywhere in
+* the range, two isldsm_tg in parallel (repeated instances: ngspice can drop an m= on a subcircuit);
+* the top plates and summing nodes at VICM (0.31-0.40 V) and VREFN, a single NMOS (isldsm_swn);
+* VREFP, a single PMOS (isldsm_swp); one unit each is enough at the references.
 * Wire loads are estimates (a few fF a node), marked CW.
 .subckt isldsm_int1 INP INN X1P X1N VCM VREFP VREFN IBIAS PH1 PH1B PH1D PH1DB PH2 PH2B
 + PH2D PH2DB EA EAB EB EBB RST CODE0 CODE1 CODE2 CODE3 CODE4 VDDA VDDD VSS
 * ---- P side
-XSIP  INP   bp_p PH1D PH1DB VDDD VSS isldsm_tg m=2
-XSRPA VREFP bp_p EA   EAB   VDDD VSS isldsm_tg m=2
-XSRPB VREFN bp_p EB   EBB   VDDD VSS isldsm_tg m=2
+XSIPA INP   bp_p PH1D PH1DB VDDD VSS isldsm_tg
+XSIPB INP   bp_p PH1D PH1DB VDDD VSS isldsm_tg
+XSRPA VREFP bp_p EAB  VDDD isldsm_swp
+XSRPB VREFN bp_p EB   VSS  isldsm_swn
 XCSP  bp_p tp_p cap_cmim w=9e-6 l=9e-6 m=6
-XSTP1 tp_p vicm PH1 PH1B VDDD VSS isldsm_tg m=1
-XSTP2 tp_p sp_p PH2 PH2B VDDD VSS isldsm_tg m=1
+XSTP1 tp_p vicm PH1 VSS isldsm_swn
+XSTP2 tp_p sp_p PH2 VSS isldsm_swn
 XCIP  sp_p X1P cap_cmim w=9e-6 l=9e-6 m=15
-XSZP1 sp_p vicm RST VDDD VDDD VSS isldsm_tg m=1
-XSZP2 X1P  VCM  RST VDDD VDDD VSS isldsm_tg m=1
+XSZP1 sp_p vicm RST VSS isldsm_swn
+XSZP2 X1P  VCM  RST VSS isldsm_swn
 * ---- N side
-XSIN  INN   bp_n PH1D PH1DB VDDD VSS isldsm_tg m=2
-XSRNA VREFN bp_n EA   EAB   VDDD VSS isldsm_tg m=2
-XSRNB VREFP bp_n EB   EBB   VDDD VSS isldsm_tg m=2
+XSINA INN   bp_n PH1D PH1DB VDDD VSS isldsm_tg
+XSINB INN   bp_n PH1D PH1DB VDDD VSS isldsm_tg
+XSRNA VREFN bp_n EA   VSS  isldsm_swn
+XSRNB VREFP bp_n EBB  VDDD isldsm_swp
 XCSN  bp_n tp_n cap_cmim w=9e-6 l=9e-6 m=6
-XSTN1 tp_n vicm PH1 PH1B VDDD VSS isldsm_tg m=1
-XSTN2 tp_n sp_n PH2 PH2B VDDD VSS isldsm_tg m=1
+XSTN1 tp_n vicm PH1 VSS isldsm_swn
+XSTN2 tp_n sp_n PH2 VSS isldsm_swn
 XCIN  sp_n X1N cap_cmim w=9e-6 l=9e-6 m=15
-XSZN1 sp_n vicm RST VDDD VDDD VSS isldsm_tg m=1
-XSZN2 X1N  VCM  RST VDDD VDDD VSS isldsm_tg m=1
+XSZN1 sp_n vicm RST VSS isldsm_swn
+XSZN2 X1N  VCM  RST VSS isldsm_swn
 * ---- amplifier: sp_p -> OUTN = X1P, sp_n -> OUTP = X1N
 XA sp_p sp_n X1N X1P VCM vicm IBIAS PH1 PH1B PH2 PH2B RST CODE0 CODE1 CODE2 CODE3 CODE4
 + VDDA VSS isldsm_amp1

@@ -172,6 +172,7 @@ proc amp::main {argv} {
     dict for {k v} $m { puts "$k = $v" }
     puts "amp1_swing_vpp = [format %.4f $sw]"
     puts "amp1_gain_db = [format %.3f [expr {20 * log10($a0)}]]"
+    spice::print_cycles
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "amp.tcl"} {

@@ -11,6 +11,7 @@ namespace eval chip {
     variable T 390.625e-9          ;# clock period: 2.56 MHz
     variable fs 0.5                ;# full scale, V peak differential
 }
+set spice::period $chip::T
 
 # Circuit lines of the bench. code: trim code 0..31. input: {dc VDIFF} or {sine VPK_DIFF HZ}.
 proc chip::circuit {code input rst} {

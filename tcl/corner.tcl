@@ -82,3 +82,24 @@ proc corner::from_signoff {} {
     }
     return $c
 }
+
+# The crossings that the specification's ranges allow beyond its corners, run once outside CI
+# before the corners count as closed (tcl/crossings.tcl): slow and cold with best-case passives,
+# fast and hot at the low supply, and the passives against the transistors at nominal conditions.
+proc corner::crossings {} {
+    set L {}
+    lappend L [dict create name x_ss_cold_bcs process ss vdd 1.08 vddd 1.08 temp 0 res bcs cap bcs hbt typ]
+    lappend L [dict create name x_ff_hot_low process ff vdd 1.08 vddd 1.08 temp 70 res bcs cap bcs hbt typ]
+    lappend L [dict create name x_ss_bcs process ss vdd 1.2 vddd 1.2 temp 27 res bcs cap bcs hbt typ]
+    lappend L [dict create name x_ff_wcs process ff vdd 1.2 vddd 1.2 temp 27 res wcs cap wcs hbt typ]
+    return $L
+}
+
+proc corner::crossing {name} {
+    foreach c [corner::crossings] {
+        if {[dict get $c name] eq $name} { return $c }
+    }
+    set names {}
+    foreach c [corner::crossings] { lappend names [dict get $c name] }
+    error "unknown crossing '$name': use one of [join $names {, }]"
+}

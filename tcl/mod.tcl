@@ -150,6 +150,7 @@ proc mod::main {argv} {
     }
     puts "power_uw = [format %.3f [expr {1e6 * $p}]]"
     puts "track_err_fs = [format %.5f [mod::track_err $v $u]]"
+    spice::print_cycles
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "mod.tcl"} {

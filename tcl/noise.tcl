@@ -40,6 +40,16 @@
 #     the nodes that float (1/f^2 at x1); in the clocked one the summing node is a switched
 #     capacitor (about 1/(Cs1 fs) = 0.5 MOhm) and gpp, gpn, vcmfb are refreshed each PH1, so they
 #     are not counted. amp1_sampled_g_uv is amp1_sampled_uv referred by G instead (upper bound).
+#     The level-shift refresh: each PMOS gate (gpp, gpn of both amplifiers) is recharged every
+#     cycle by its refresh capacitor Cr (XCLRP, XCLRN), a switched-capacitor resistor of
+#     R = 1 / (fs Cr) whose noise is that of a resistor of that value below fs, low-passed by the
+#     gate's capacitance (its kT/C lands mostly in band). In the .noise deck each gate also has a
+#     noisy resistor R across its level-shift capacitor, to its summing node through a noiseless
+#     source at the settled level shift (rrfa1p, rrfa1n, rrfa2p, rrfa2n; the design's Cr from the
+#     schematic netlist's geometry and a small AC run, the extraction's few fF beside Cr left out):
+#       refresh1_uv      amp1's two gates, in band at x1, over 1 + G like amp1's own sources
+#                        (amp1_inband_uv holds the other sources; the refresh is not counted twice)
+#       refresh2_uv      amp2's two gates, referred like amp2's in-band noise, over int1's gain
 #  3. kT/C of int1: 4 k T / (Cs1 OSR), Cs1 per side from the netlist's XCSP (w, l, m of cap_cmim)
 #     and a small AC run of that capacitor at the corner.
 #  4. int2 and comparator, referred to x1 and divided by int1's gain at 10 kHz,
@@ -130,7 +140,7 @@ proc noise::settle {c code} {
 # 2. The .noise deck of the two integrators in PH2, each floating node tied to its settled voltage
 # through a bench inductor: a DC short, so that the operating point is the settled one, and above
 # 1 TOhm at every frequency of the runs (noiseless, as ngspice's inductors are).
-proc noise::deck {c code settled} {
+proc noise::deck {c code settled refresh} {
     variable floating; variable ltie
     set lines [split [chip::openloop $code {dc 0} 1 1] \n]
     set out {}
@@ -181,9 +191,42 @@ proc noise::deck {c code settled} {
     set i 0
     foreach n $floating {
         lappend out "vtie$i tie$i 0 dc [format %.7f [dict get $settled $n]]" "ltie$i $n tie$i $ltie"
+        if {[dict exists $refresh $n]} {
+            # the refresh recharges the level-shift capacitor from the summing node to the gate:
+            # a resistor across it, from the gate to the summing node less the settled level shift
+            lassign [dict get $refresh $n] name r sn
+            set shift [expr {[dict get $settled $n] - [dict get $settled $sn]}]
+            lappend out "* the level-shift refresh of $n: a switched-capacitor resistor 1/(fs Cr) across the"
+            lappend out "* level-shift capacitor from $sn, noisy (the source is noiseless; no DC current)"
+            lappend out "v$name ${name}_k $sn dc [format %.7f $shift]" "$name $n ${name}_k [format %.6g $r]"
+        }
         incr i
     }
     return [join $out \n]
+}
+
+# The refresh resistors of the four PMOS gates: a dict node -> {name R}, R = 1/(fs Cr) with Cr the
+# refresh capacitor XCLRP of each amplifier (XCLRN is the same size) in the schematic netlist.
+proc noise::refresh_resistors {c} {
+    set r [dict create]
+    set L {}
+    set ctl [list ".control" "ac lin 1 100k 100k"]
+    foreach k {1 2} {
+        set f [file join $::corner::root build netlist isldsm_amp$k.spice]
+        set g [noise::cap_geometry isldsm_amp$k XCLRP [list $f]]
+        lappend L "vcr$k acr$k 0 dc 0 ac 1" "xcr$k acr$k 0 cap_cmim w=[dict get $g w] l=[dict get $g l] m=[dict get $g m]"
+        lappend ctl "let cr$k = abs(imag(i(vcr$k))) / (2*pi*100e3)" "print cr$k"
+    }
+    lappend ctl ".endc"
+    set figs [spice::run noise_cr/[dict get $c name] $c "[join $L \n]\n[join $ctl \n]"]
+    foreach k {1 2} {
+        set cr [spice::fig $figs cr$k]
+        set rr [expr {$::chip::T / $cr}]
+        dict set r xi$k.xa.gpp [list rrfa${k}p $rr xi$k.sp_p]
+        dict set r xi$k.xa.gpn [list rrfa${k}n $rr xi$k.sp_n]
+        dict set r cr${k}_ff [expr {1e15 * $cr}]
+    }
+    return $r
 }
 
 # One .noise run: output v(OUT), band f0..f1, with per-device totals. Returns the figures.
@@ -240,9 +283,11 @@ proc noise::device_total {figs pattern {kind all} {tol 0.02}} {
 
 # w, l, m of the cap_cmim instance INST in subcircuit SUB: from the signoff netlist when it holds
 # SUB, else from spice/SUB.sp.
-proc noise::cap_geometry {sub inst} {
-    set files [list [file join $::corner::root spice $sub.sp]]
-    if {[info exists ::env(SIGNOFF_NETLIST)]} { set files [linsert $files 0 $::env(SIGNOFF_NETLIST)] }
+proc noise::cap_geometry {sub inst {files {}}} {
+    if {![llength $files]} {
+        set files [list [file join $::corner::root spice $sub.sp]]
+        if {[info exists ::env(SIGNOFF_NETLIST)]} { set files [linsert $files 0 $::env(SIGNOFF_NETLIST)] }
+    }
     foreach f $files {
         set text [spice::slurp $f]
         # join continuation lines
@@ -292,7 +337,8 @@ proc noise::run {c code} {
     set res [dict create]
     # 1. settle
     lassign [noise::settle $c $code] settled drift
-    set body [noise::deck $c $code $settled]
+    set refresh [noise::refresh_resistors $c]
+    set body [noise::deck $c $code $settled $refresh]
     # 2. .noise of int1 in PH2: in band (input-referred) and above band (output, amp1's devices)
     set a [noise::run_noise $c $body x1_inband x1p x1n vnin $f_lo $f_hi 20]
     set b [noise::run_noise $c $body x1_broad x1p x1n vnin $f_hi $f_top 10]
@@ -305,7 +351,10 @@ proc noise::run {c code} {
     set leak_ct [expr {[noise::device_total $a "" leak] / $gain}]
     # voltage-type sources: x1 = (1 + Cs1/Ci1) vn, and vn stands at the input of the clocked
     # integrator (no CDS)
-    set amp1_in [expr {[noise::device_total $a "" volt] / (1 + $gain)}]
+    set all_in [noise::device_total $a "" volt]
+    set rf1_out [noise::device_total $a rrfa1 volt]
+    set amp1_in [expr {sqrt(max(0.0, $all_in ** 2 - $rf1_out ** 2)) / (1 + $gain)}]
+    set rf1_in [expr {$rf1_out / (1 + $gain)}]
     set amp1_dev_in [expr {[noise::device_total $a xi1.xa. volt] / (1 + $gain)}]
     set amp1_broad_out [noise::device_total $b xi1.xa.]
     # what the top-plate switch freezes at the end of PH2 is Cs1 times amp1's noise at the summing
@@ -318,6 +367,7 @@ proc noise::run {c code} {
     set d2 [noise::run_noise $c $body x2_broad x2p x2n vnin2 $f_hi $f_top 10]
     set gain2 [spice::fig $c2 gain_min]
     set amp2_volt [noise::device_total $c2 xi2.xa. volt 0.3]
+    set rf2_out [noise::device_total $c2 rrfa2 volt 0.3]
     # operating point of the .noise runs against the settled transient
     set match 0.0
     foreach n [concat $floating $opnodes] {
@@ -340,8 +390,10 @@ proc noise::run {c code} {
     set h1 [expr {$gain / $w}]
     set h2 [expr {$g2 / $w}]
     set comp_x1 [expr {$comp_vn / sqrt($osr) / $h2}]
+    # amp2's refresh: in band at x2 like amp2's vn, x1-referred via Cs2x
+    set rf2_x1 [expr {$rf2_out / (1 + $gain2 * ($cx + $cd) / $cd) * ($cx + $cd) / $cx}]
     set int2c [expr {sqrt($ktc2_x1 ** 2 + $amp2_x1 ** 2 + $comp_x1 ** 2) / $h1}]
-    set vin [expr {sqrt($ktc1 ** 2 + $amp1_in ** 2 + $amp1_s ** 2 + $int2c ** 2)}]
+    set vin [expr {sqrt($ktc1 ** 2 + $amp1_in ** 2 + $amp1_s ** 2 + $rf1_in ** 2 + $int2c ** 2 + ($rf2_x1 / $h1) ** 2)}]
     foreach {k v} [list cs1_ff [expr {1e15 * [dict get $cap cs1]}] \
                        int1_gain $gain settle_drift_mv [expr {1e3 * $drift}] op_match_mv [expr {1e3 * $match}] \
                        amp1_dev_inband_uv [expr {1e6 * $amp1_dev_in}] \
@@ -350,6 +402,9 @@ proc noise::run {c code} {
                        comp_uv [expr {1e6 * $comp_x1 / $h1}] \
                        kTC_int1_uv [expr {1e6 * $ktc1}] amp1_inband_uv [expr {1e6 * $amp1_in}] \
                        amp1_sampled_uv [expr {1e6 * $amp1_s}] amp1_sampled_g_uv [expr {1e6 * $amp1_s_g}] int2_comp_uv [expr {1e6 * $int2c}] \
+                       cr1_ff [dict get $refresh cr1_ff] cr2_ff [dict get $refresh cr2_ff] \
+                       refresh1_uv [expr {1e6 * $rf1_in}] refresh2_uv [expr {1e6 * $rf2_x1 / $h1}] \
+                       refresh_uv [expr {1e6 * sqrt($rf1_in ** 2 + ($rf2_x1 / $h1) ** 2)}] \
                        vin_uvrms [expr {1e6 * $vin}]] {
         dict set res $k $v
     }
@@ -378,6 +433,7 @@ proc noise::main {argv} {
         set fmt [expr {[string match *_v $k] ? "%.4f" : "%.3f"}]
         puts "$k = [format $fmt $v]"
     }
+    spice::print_cycles
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {

@@ -14,13 +14,18 @@ source [file join [file dirname [info script]] corner.tcl]
 namespace eval spice {
     variable root $::corner::root
     variable kit_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    # Precise: leaf benches, the amp staircase, loop gains, noise. Whole-chip transients use
-    # 'chip': ngspice's default gmin. trtol 30 (1.5x faster), reltol 1e-3 and the KLU solver
-    # each stop the whole chip with 'timestep too small' somewhere (see the note on whole-chip
-    # transients).
+    # simulated clock cycles of this bench by circuit (chip: isldsm_core; openloop: the two
+    # integrators with the bench's BIT), counted from every transient that spice::run or a
+    # session runs: CI's budget is kept in these (the design review, R6)
+    variable period 0
+    variable cycles [dict create chip 0 openloop 0]
+    # precise: leaf benches, the amp staircase, loop gains, noise. chip: whole-chip transients, at
+    # ngspice's default gmin, abstol and vntol; the tighter abstol and vntol of 'precise' let a
+    # trim at ss_cold die at a clock edge (see the note on whole-chip transients). trtol 30,
+    # reltol 1e-3 and KLU each stop the whole chip somewhere.
     variable opts [dict create \
         precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15" \
-        chip    ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-12"]
+        chip    ".option method=gear reltol=1e-4"]
 }
 
 proc spice::under_signoff {} {
@@ -90,7 +95,7 @@ proc spice::folder {name} {
 
 # Run BODY (circuit and .control lines, no models) at corner dict C in folder NAME.
 # Returns a dict of the printed figures. 'may_fail' lists figures whose failure is tolerated.
-proc spice::run {name c body {may_fail {}} {kind precise}} {
+proc spice::run {name c body {may_fail {}} {kind precise} {retry 1}} {
     variable opts
     set options [dict get $opts $kind]
     set dir [spice::folder $name]
@@ -109,9 +114,18 @@ proc spice::run {name c body {may_fail {}} {kind precise}} {
     spice::spiceinit $dir
     set cwd [pwd]
     cd $dir
+    if {[regexp -line {^\s*tran\s+\S+\s+(\S+)} $body -> tstop]} {
+        spice::tally $body $tstop
+    }
     set status [catch {exec ngspice -b run.sp >& run.log} err]
     cd $cwd
     set log [spice::slurp [file join $dir run.log]]
+    if {$kind eq "chip" && $retry && [spice::timestep_stop $log]} {
+        set again [spice::shorter_step $body]
+        puts "spice: $name stopped with 'Timestep too small' (see $dir/run.log); run once more from\
+              its start with the maximum step 5 % shorter"
+        return [spice::run $name/retry $c $again $may_fail $kind 0]
+    }
     if {$status} {
         error "spice: ngspice failed in $dir ($err); see run.log"
     }
@@ -121,6 +135,179 @@ proc spice::run {name c body {may_fail {}} {kind precise}} {
         }
     }
     return [spice::figures $log $dir $may_fail]
+}
+
+# A whole-chip transient that ngspice stops with 'Timestep too small' is run once more from its
+# start with the transient's maximum step 5 % shorter (20 ns -> 19 ns): the same circuit and the
+# same tolerances, another sequence of time points. Such stops are rare and fall where a clock edge
+# and the comparator's regeneration land together; any small change of the step sequence (the
+# maximum step, or 5 % on the VCM pin's capacitor) passes them (see the note on whole-chip
+# transients). A second stop fails the run. spice::run does this for kind chip; trim.tcl for its
+# continuing runs.
+proc spice::timestep_stop {text} {
+    return [string match -nocase "*timestep too small*" $text]
+}
+
+# BODY (or one tran line) with the maximum step of its tran line 5 % shorter.
+proc spice::shorter_step {body} {
+    if {![regexp -line {^(\s*tran\s+\S+\s+\S+\s+\S+\s+)([0-9.]+)n\s*$} $body line head step]} {
+        error "spice: no 'tran TSTEP TSTOP TSTART TMAX' line with TMAX in ns in the run"
+    }
+    set new "$head[format %g [expr {0.95 * $step}]]n"
+    set i [string first $line $body]
+    return [string replace $body $i [expr {$i + [string length $line] - 1}] $new]
+}
+
+# A continuing run: the deck without a .control block, driven one command at a time through
+# ngspice's pipe mode, so that a procedure can read a figure and then change a source (alter) before
+# the transient goes on (the production trim). spice::session returns a handle for spice::send and
+# spice::finish; every command and its output go to run.log in the run folder.
+namespace eval spice {
+    variable sessions
+    variable nsession 0
+}
+
+proc spice::session {name c body {kind chip}} {
+    variable opts; variable sessions; variable nsession
+    set dir [spice::folder $name]
+    set fh [open [file join $dir run.sp] w]
+    puts $fh "* isldsm run $name at [dict get $c name], [dict get $c vdd] V, [dict get $c temp] C"
+    puts $fh [spice::header $c]
+    puts $fh [dict get $opts $kind]
+    puts $fh [spice::cells]
+    puts $fh [spice::levels]
+    puts $fh $body
+    puts $fh ".end"
+    close $fh
+    spice::spiceinit $dir
+    set h s[incr nsession]
+    set cwd [pwd]
+    cd $dir
+    set chan [open "|ngspice -p run.sp 2>@1" r+]
+    cd $cwd
+    fconfigure $chan -buffering line
+    set log [open [file join $dir run.log] w]
+    set sessions($h) [dict create chan $chan log $log dir $dir body $body now 0]
+    spice::send $h "echo session $name"
+    return $h
+}
+
+# Send one command; return its output. An ngspice error, a dead simulator or a failed measure that
+# is not listed in may_fail ends the session with a Tcl error.
+proc spice::send {h cmd {may_fail {}}} {
+    variable sessions
+    set s $sessions($h)
+    set chan [dict get $s chan]
+    set log [dict get $s log]
+    puts $log "> $cmd"
+    if {[catch {puts $chan $cmd; puts $chan "echo @@done@@"}]} {
+        spice::abort $h "ngspice stopped before '$cmd'"
+    }
+    set out {}
+    while {1} {
+        if {[gets $chan line] < 0} {
+            puts $log [join $out \n]
+            spice::abort $h "ngspice stopped during '$cmd'"
+        }
+        if {[string trim $line] eq "@@done@@"} { break }
+        lappend out $line
+    }
+    set text [join $out \n]
+    puts $log $text
+    flush $log
+    foreach pat {{Error} {error:} {Fatal} {timestep too small}} {
+        if {[string first $pat $text] >= 0} {
+            spice::abort $h "ngspice reported '$pat' after '$cmd'"
+        }
+    }
+    # a pause at a stop condition is reported by doAnalyses too, sometimes with the text of an
+    # error that the operating point recovered from: only a doAnalyses line after no stop fails
+    set paused 0
+    foreach line $out {
+        if {[string match "*condition met: stop*" $line]} { set paused 1; continue }
+        if {[string match *doAnalyses:* $line] && !$paused} {
+            spice::abort $h "ngspice reported '[string trim $line]' after '$cmd'"
+        }
+        if {[string trim $line] ne ""} { set paused 0 }
+    }
+    if {[catch {spice::figures $text [dict get $s dir] $may_fail} figs]} {
+        spice::abort $h $figs
+    }
+    return $text
+}
+
+# Run the transient on to time t (s): the first call starts it, later calls resume it.
+proc spice::advance {h t} {
+    variable sessions
+    spice::send $h "stop when time = $t"
+    if {[dict exists $sessions($h) started]} {
+        set out [spice::send $h resume]
+    } else {
+        dict set sessions($h) started 1
+        set out [spice::send $h [dict get $sessions($h) tran]]
+    }
+    if {[string first "condition met" $out] < 0} {
+        spice::abort $h "the transient ended before $t s"
+    }
+    spice::send $h "let t_now = time\[length(time)-1\]"
+    set figs [spice::figures [spice::send $h "print t_now"] "" {}]
+    set now [expr {[dict exists $figs t_now] ? [dict get $figs t_now] : ""}]
+    if {$now eq "" || $now < $t * (1 - 1e-9)} {
+        spice::abort $h "the transient stopped at '$now' s, before $t s"
+    }
+    dict set sessions($h) now $now
+}
+
+# The transient of a session: 'tran' with its stop time set far enough for every advance.
+proc spice::set_tran {h line} {
+    variable sessions
+    dict set sessions($h) tran $line
+}
+
+proc spice::measure {h line {may_fail {}}} {
+    variable sessions
+    set text [spice::send $h $line $may_fail]
+    return [spice::figures $text [dict get $sessions($h) dir] $may_fail]
+}
+
+proc spice::finish {h} {
+    variable sessions
+    set s $sessions($h)
+    spice::tally [dict get $s body] [dict get $s now]
+    catch {puts [dict get $s chan] quit}
+    catch {close [dict get $s chan]}
+    close [dict get $s log]
+    unset sessions($h)
+}
+
+proc spice::abort {h why} {
+    variable sessions
+    set dir [dict get $sessions($h) dir]
+    spice::tally [dict get $sessions($h) body] [dict get $sessions($h) now]
+    catch {exec kill [pid [dict get $sessions($h) chan]]}
+    catch {close [dict get $sessions($h) chan]}
+    catch {close [dict get $sessions($h) log]}
+    unset sessions($h)
+    error "spice: $why in $dir; see run.log"
+}
+
+# Count the cycles of a transient of length tstop (s) on the circuit that body instantiates.
+proc spice::tally {body tstop} {
+    variable period; variable cycles
+    if {$period <= 0} { return }
+    if {[regexp -nocase -line {^\s*x\S+\s.*\sisldsm_core\s*$} $body]} {
+        set kind chip
+    } elseif {[regexp -nocase -line {^\s*x\S+\s.*\sisldsm_int1\s*$} $body]} {
+        set kind openloop
+    } else {
+        return
+    }
+    dict incr cycles $kind [expr {int(round($tstop / $period))}]
+}
+
+proc spice::print_cycles {} {
+    variable cycles
+    dict for {k n} $cycles { puts "${k}_cycles = $n" }
 }
 
 # Figures printed as 'name = value' by echo, print or meas. Failed measures fail the run.

@@ -1,10 +1,14 @@
 # trim.tcl -- the production trim of isldsm (the architecture, Production trim): the tester
 # procedure, run on the whole modulator at 1.2 V and 27 C with INP = INN = VCM and CLK running.
+# One continuing transient a search: the code pins are changed between windows, as a tester writes
+# the trim register while the clock runs, so no trial starts again from RST.
 #
-#   trim::measure_current C CODE   the VDDA current at CODE: 8-cycle averages after RST until two
-#                                  successive ones agree within 0.5 % (at most 64 cycles, else an error)
-#   trim::search C                 5-bit successive approximation towards the target, then the better
-#                                  of the final code and its neighbour; returns a dict of the result
+#   trim::settle H         the settling test: 4-cycle averages of the VDDA current from the moment
+#                          the code was applied, until two successive ones agree within 0.25 % (the
+#                          later is the current); more than 64 cycles at one code is an error
+#   trim::search C         5-bit successive approximation towards the target from code 16, then the
+#                          better of the final code and its upper neighbour; returns a dict
+#   trim::measure_current C CODE   the same test at one code, in a run of its own (the held grid)
 #
 # The target is the typical current at the nominal code 16 (TARGET_UA below), a constant of the
 # product that the tester holds. A search that ends at code 0 or 31 is saturated.
@@ -16,8 +20,12 @@ namespace eval trim {
     # at nominal mismatch; the run's figure i16_ua).
     variable TARGET_UA 14.49
     variable rst 2              ;# cycles of RST before the first window
-    variable win 8              ;# cycles a window
-    variable agree 0.005        ;# two successive windows within 0.5 %
+    # After a code step the current relaxes with the CMFB's time constant (about 8 cycles, tt);
+    # the error left when two successive windows agree is about their difference times tau/win,
+    # so 4-cycle windows within 0.25 % hold the current as well as 8-cycle ones within 0.5 %,
+    # in 62 cycles a search instead of 90 (tt; see the note on whole-chip transients).
+    variable win 4              ;# cycles a window
+    variable agree 0.0025       ;# two successive windows within 0.25 %
     variable max_cycles 64
 }
 
@@ -29,59 +37,116 @@ proc trim::at_tester {c} {
     return $c
 }
 
-# Run the chip at code for n cycles after RST; return the list of window averages in uA.
-proc trim::windows {c code n tag} {
-    variable rst; variable win
+# One continuing transient of the chip at corner c with the inputs shorted: RST for rst cycles, then
+# the code sources are altered between windows as the search goes on. Returns a session handle.
+proc trim::start {c code tag {again 0}} {
+    variable rst; variable max_cycles
     set body [chip::circuit $code {dc 0} $rst]
-    set t0 [chip::ncycles_time $rst]
-    set tend [chip::ncycles_time [expr {$rst + $n}]]
-    set nw [expr {$n / $win}]
-    set ctl {}
-    lappend ctl ".control" "save i(vdda)" "tran 5n $tend 0 20n"
-    for {set k 0} {$k < $nw} {incr k} {
-        set a [chip::ncycles_time [expr {$rst + $k * $win}]]
-        set b [chip::ncycles_time [expr {$rst + ($k + 1) * $win}]]
-        lappend ctl "meas tran iw$k avg i(vdda) from=$a to=$b"
-    }
-    lappend ctl ".endc"
-    set figs [spice::run trim_$tag/[dict get $c name]_c$code $c "$body\n[join $ctl \n]" {} chip]
-    set ws {}
-    for {set k 0} {$k < $nw} {incr k} {
-        lappend ws [expr {-1e6 * [spice::fig $figs iw$k]}]
-    }
-    return $ws
+    set name trim_$tag/[dict get $c name]
+    if {$again} { append name /retry }
+    set h [spice::session $name $c $body chip]
+    # stop time: enough for seven codes at their longest; the search stops the run long before
+    set tstop [chip::ncycles_time [expr {$rst + 7 * $max_cycles + 8}]]
+    spice::send $h "save i(vdda)"
+    set tran "tran 5n $tstop 0 20n"
+    if {$again} { set tran [spice::shorter_step $tran] }
+    spice::set_tran $h $tran
+    variable state
+    set state($h) [dict create c $c n $rst code $code]
+    spice::advance $h [chip::ncycles_time $rst]
+    return $h
 }
 
-# The settled VDDA current (uA) at code: the later of the first two successive windows that agree.
-proc trim::measure_current {c code {tag t}} {
-    variable agree; variable max_cycles; variable win
-    foreach n [list [expr {3 * $win}] $max_cycles] {
-        set ws [trim::windows $c $code $n $tag]
-        for {set k 1} {$k < [llength $ws]} {incr k} {
-            set a [lindex $ws [expr {$k - 1}]]
-            set b [lindex $ws $k]
-            if {abs($b - $a) <= $agree * abs($b)} { return $b }
+proc trim::done {h} {
+    variable state
+    unset state($h)
+    spice::finish $h
+}
+
+proc trim::set_code {h code} {
+    variable state
+    set c [dict get $state($h) c]
+    for {set k 0} {$k < 5} {incr k} {
+        set v [expr {($code >> $k) & 1 ? [dict get $c vdd] : 0}]
+        spice::send $h "alter vc$k dc = $v"
+    }
+    dict set state($h) code $code
+}
+
+# One window of win cycles from where the run stands: the mean VDDA current in uA.
+proc trim::window {h} {
+    variable state; variable win
+    set n [dict get $state($h) n]
+    set a [chip::ncycles_time $n]
+    set b [chip::ncycles_time [expr {$n + $win}]]
+    spice::advance $h $b
+    dict set state($h) n [expr {$n + $win}]
+    set figs [spice::measure $h "meas tran iw avg i(vdda) from=$a to=$b"]
+    return [expr {-1e6 * [spice::fig $figs iw]}]
+}
+
+# The settling test of the tester: windows of win cycles after the code was applied, until two
+# successive ones agree within agree; the later is the current. More than max_cycles is an error.
+proc trim::settle {h} {
+    variable state; variable agree; variable max_cycles; variable win
+    set ws [list [trim::window $h]]
+    while {1} {
+        lappend ws [trim::window $h]
+        set a [lindex $ws end-1]
+        set b [lindex $ws end]
+        if {abs($b - $a) <= $agree * abs($b)} { return $b }
+        if {[llength $ws] * $win >= $max_cycles} {
+            error "trim: the VDDA current at code [dict get $state($h) code] did not settle within $max_cycles cycles: $ws"
         }
     }
-    error "trim: the VDDA current at code $code did not settle within $max_cycles cycles: $ws"
+}
+
+# The settled VDDA current (uA) at code, in a run of its own (the held grid).
+proc trim::measure_current {c code {tag t}} {
+    return [trim::once $c $code $tag trim::settle]
 }
 
 proc trim::search {c {tag t}} {
     variable TARGET_UA
     if {$TARGET_UA <= 0} { error "trim: no target current set" }
+    return [trim::once $c 16 $tag trim::sar]
+}
+
+# One continuing run from RST at code, driven by proc; a run that ngspice stops with 'Timestep too
+# small' starts once more with the maximum step 5 % shorter (spice::shorter_step).
+proc trim::once {c code tag proc} {
+    foreach again {0 1} {
+        set h ""
+        if {![catch {set h [trim::start $c $code $tag $again]; $proc $h} r]} {
+            trim::done $h
+            return $r
+        }
+        set why $r
+        if {$h ne ""} { catch {trim::done $h} }
+        if {$again || ![spice::timestep_stop $why]} { error $why }
+        puts "trim: $why; run once more from RST with the maximum step 5 % shorter"
+    }
+}
+
+# The 5-bit successive approximation towards the target, then the better of the final code and
+# its upper neighbour, each code measured in the one continuing run.
+proc trim::sar {h} {
+    variable TARGET_UA
     set seen [dict create]
     set code 0
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
-        set i [trim::measure_current $c $trial $tag]
+        trim::set_code $h $trial
+        set i [trim::settle $h]
         dict set seen $trial $i
         puts "trim: code $trial  iana_ua = [format %.4f $i]"
         if {$i <= $TARGET_UA} { set code $trial }
     }
-    # the better of the final code and its upper neighbour
     foreach k [list $code [expr {$code + 1}]] {
         if {$k <= 31 && ![dict exists $seen $k]} {
-            dict set seen $k [trim::measure_current $c $k $tag]
+            trim::set_code $h $k
+            dict set seen $k [trim::settle $h]
+            puts "trim: code $k  iana_ua = [format %.4f [dict get $seen $k]]"
         }
     }
     set best $code
@@ -163,6 +228,7 @@ proc trim::main {argv} {
         puts "held_ratio_max = [format %.4f $hi]"
     }
     puts "iana_err_pct = [format %.3f [dict get $r iana_err_pct]]"
+    spice::print_cycles
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "trim.tcl"} {

@@ -6,6 +6,9 @@
 #   corners   corner names and process names resolve; a wrong name (nokit) stops with a clear error
 #   filters   the sinc2(32) filter and the ideal loop give the tracking error the bench relies on
 #   runner    a failed measure and a missing figure fail a run
+#   cycles    the cycle count by bench of a sign-off run, and its failures
+#   session   a continuing run stops, measures and alters; a failed measure or an early end fails
+#   trim      the search and its settling test on a current with a known answer
 #   leaf      every leaf bench runs at tt without an error or a failed measure
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -17,7 +20,7 @@ proc check {name ok why} {
 }
 
 # ---- netlists
-set cells {isldsm_amp1 isldsm_amp2 isldsm_bias isldsm_tg isldsm_preamp isldsm_sal isldsm_srlatch isldsm_clkgen isldsm_dac}
+set cells {isldsm_amp1 isldsm_amp2 isldsm_bias isldsm_tg isldsm_swn isldsm_swp isldsm_preamp isldsm_sal isldsm_srlatch isldsm_clkgen isldsm_dac}
 foreach cell $cells {
     set f build/netlist/$cell.spice
     if {![file exists $f]} { check netlist/$cell 0 "no $f (make netlist)"; continue }
@@ -63,6 +66,119 @@ set rc [catch {spice::figures "x_v = 1.0\n meas tran y when v(a)=5 failed!\n" /t
 check runner/may_fail [expr {!$rc}] "a measure listed as may-fail stopped the run: $msg"
 set rc [catch {spice::fig [dict create a 1] b} msg]
 check runner/missing $rc "a missing figure was not caught"
+
+# ---- the cycle count of a sign-off run (tests/cases/ci_cycles: run folders written for this test)
+set rc [catch {exec tclsh tcl/ci_cycles.tcl tests/cases/ci_cycles/good} out]
+check cycles/sum [expr {!$rc && [regexp {total\s+(\d+)\s+(\d+)} $out -> c o] && $c == 934 && $o == 7}] "got: $out"
+check cycles/by_bench [expr {[regexp {mod\s+2\s+811\s+7} $out] && [regexp {startup\s+1\s+123\s+0} $out]}] "got: $out"
+set rc [catch {exec tclsh tcl/ci_cycles.tcl tests/cases/ci_cycles/missing} out]
+check cycles/missing [expr {$rc && [string match "*printed no cycle count*" $out]}] "a run with no count passed: $out"
+set rc [catch {exec tclsh tcl/ci_cycles.tcl tests/cases/ci_cycles/nothere} out]
+check cycles/no_folder $rc "a missing run folder passed: $out"
+
+# ---- a continuing run (the trim's): stops where asked, reads a measure, alters a source, fails on
+# a failed measure and on a dead simulator
+set sc [dict create name tt process tt vdd 1.2 vddd 1.2 temp 27 res typ cap typ hbt typ]
+set ok [catch {
+    set h [spice::session test_session $sc "v1 a 0 dc 1\nr1 a b 1k\nc1 b 0 1n" precise]
+    spice::send $h "save v(b)"
+    spice::set_tran $h "tran 10n 20u 0 10n"
+    spice::advance $h 5e-6
+    set v1 [spice::fig [spice::measure $h "meas tran vb1 find v(b) at=4.9e-6"] vb1]
+    spice::send $h "alter v1 dc = 2"
+    spice::advance $h 10e-6
+    set v2 [spice::fig [spice::measure $h "meas tran vb2 find v(b) at=9.9e-6"] vb2]
+    spice::finish $h
+} err]
+check session/alter [expr {!$ok && abs($v1 - 1) < 1e-3 && abs($v2 - (2 - exp(-4.9))) < 1e-3}] "got [expr {$ok ? $err : "$v1 $v2"}]"
+set ok [catch {
+    set h [spice::session test_session_fail $sc "v1 a 0 dc 1\nr1 a b 1k\nc1 b 0 1n" precise]
+    spice::send $h "save v(b)"
+    spice::set_tran $h "tran 10n 20u 0 10n"
+    spice::advance $h 5e-6
+    spice::measure $h "meas tran vb when v(b)=5"
+} err]
+check session/failed_meas $ok "a failed measure in a session was not caught"
+set ok [catch {
+    set h [spice::session test_session_end $sc "v1 a 0 dc 1\nr1 a b 1k\nc1 b 0 1n" precise]
+    spice::set_tran $h "tran 10n 2u 0 10n"
+    spice::advance $h 5e-6
+} err]
+check session/short_run [expr {$ok && [string match "*ended before*" $err]}] "a transient that ended early was not caught: $err"
+
+# ---- the trim's search and settling test on a current with a known answer (no simulator): the
+# VDDA current is a + b code, each code step relaxing with a time constant of tau windows
+proc trim_case {a b tau target {noise 0}} {
+    set i [interp create]
+    $i eval [list set ::env(PDK_ROOT) $::env(PDK_ROOT)]
+    $i eval [list source [file join $::root tcl trim.tcl]]
+    $i eval [list set trim::TARGET_UA $target]
+    $i eval [list set ::model [list $a $b $tau $noise]]
+    $i eval {
+        lassign $::model a b
+        set ::now [expr {$a + 16 * $b}]; set ::to $::now; set ::k 0
+        proc trim::set_code {h code} {
+            lassign $::model a b
+            set ::now [trim::current_of]
+            set ::to [expr {$a + $b * $code}]
+            set ::k 0
+            dict set trim::state($h) code $code
+        }
+        proc trim::current_of {} {
+            lassign $::model a b tau noise
+            return [expr {$::to + ($::now - $::to) * exp(-$::k / double($tau)) + $noise * (($::k % 2) ? 1 : -1)}]
+        }
+        proc trim::window {h} { incr ::k; return [trim::current_of] }
+        set trim::state(h) [dict create code 16]
+        set r [trim::sar h]
+    }
+    set r [$i eval {set r}]
+    interp delete $i
+    return $r
+}
+set r [trim_case 10.0 0.25 1 14.49]
+check trim/code [expr {[dict get $r code] == 18 && ![dict get $r saturated]}] "10 + 0.25 code to 14.49 uA gave $r"
+set r [trim_case 10.0 0.25 1 14.61]
+check trim/neighbour [expr {[dict get $r code] == 18}] "the nearer neighbour (18 at 14.5, 19 at 14.75) was not taken: $r"
+set r [trim_case 10.0 0.25 1 30.0]
+check trim/saturated [expr {[dict get $r code] == 31 && [dict get $r saturated]}] "an unreachable target gave $r"
+set rc [catch {trim_case 10.0 0.25 2 14.49} r]
+check trim/slow_settle [expr {!$rc && [dict get $r code] == 18}] "a current that relaxes over 2 windows gave $r"
+set rc [catch {trim_case 10.0 0.25 1 14.49 0.2} msg]
+check trim/no_settle [expr {$rc && [string match "*did not settle*" $msg]}] "a current that never settles gave: $msg"
+
+# ---- a whole-chip run that ngspice stops with 'Timestep too small' runs once more with the
+# maximum step 5 % shorter (spice::shorter_step, trim::once); the simulator is replaced here by
+# procedures that stop as told
+check retry/shorter_step [expr {[spice::shorter_step "save v(a)\ntran 5n 1e-6 0 20n\n.endc"] eq "save v(a)\ntran 5n 1e-6 0 19n\n.endc"}] \
+    "20n did not become 19n"
+check retry/no_tmax [catch {spice::shorter_step "tran 5n 1e-6"}] "a tran line without a maximum step was not refused"
+proc retry_case {stops {why "doAnalyses: TRAN:  Timestep too small; time = 4e-07"}} {
+    set i [interp create]
+    $i eval [list set ::env(PDK_ROOT) $::env(PDK_ROOT)]
+    $i eval [list source [file join $::root tcl trim.tcl]]
+    $i eval [list set ::stops $stops]
+    $i eval [list set ::why $why]
+    $i eval {
+        set ::starts {}
+        proc trim::start {c code tag {again 0}} { lappend ::starts $again; return h$again }
+        proc trim::done {h} {}
+        proc fake {h} {
+            if {[llength $::starts] <= $::stops} { error "spice: ngspice reported '$::why' after 'tran'" }
+            return ok
+        }
+    }
+    set rc [$i eval {catch {trim::once {} 16 t fake} r}]
+    set r [list $rc [$i eval {set r}] [$i eval {set ::starts}]]
+    interp delete $i
+    return $r
+}
+lassign [retry_case 1] rc r starts
+check retry/once [expr {!$rc && $r eq "ok" && $starts eq "0 1"}] "one stop: $rc $r, starts $starts"
+lassign [retry_case 2] rc r starts
+check retry/twice [expr {$rc && $starts eq "0 1"}] "two stops were not an error: $rc $r, starts $starts"
+lassign [retry_case 1 "Error: measure failed"] rc r starts
+check retry/other [expr {$rc && $starts eq "0"}] "another error was run again: $rc $r, starts $starts"
 
 # ---- leaf benches at tt
 foreach b [lsort [glob benches/leaf/tb_*.sp]] {

@@ -1,8 +1,9 @@
 * tb_clkgen -- isldsm_clkgen: non-overlap, early/late edges, complement skew, edges, CKC, VDDD power.
 * Conditions: the corner's vddd on VDDD (ideal bench supply, its current is the block's power with
 * its loads), the corner's temperature. CLK: 2.56 MHz, 50% duty, 0 to vddd with 1 ns edges, through
-* 200 Ohm. Loads (estimated switch gates): PH1, PH1B 120 fF; PH1D, PH1DB 150 fF; PH2, PH2B 120 fF;
-* PH2D, PH2DB 60 fF; CKC 30 fF. Starts from the DC point with CLK low; edges are measured in the
+* 200 Ohm. Loads (estimated switch gates and lines): PH1 120 fF, PH1B 95 fF; PH1D, PH1DB 150 fF;
+* PH2 120 fF, PH2B 95 fF; PH2D, PH2DB 60 fF; CKC 30 fF (PH1B and PH2B lost the PMOS gates of the
+* top-plate switches, single NMOS now: 26 fF each at tt, from the 6u gate charge). Starts from the DC point with CLK low; edges are measured in the
 * third clock period, power over periods 2 to 5.
 * Answers the architecture, Timing (non-overlap >= 3 ns at ff_hot, top-plate edges >= 2 ns before the
 * bottom-plate ones) and the VDDD share of Power (3 uW at tt for clock generator, switch drivers and
@@ -16,11 +17,11 @@ vclk clk_src 0 pulse(0 {vddd} 20n 1n 1n {tclk/2-1n} {tclk})
 rclk clk_src clk 200
 xdut clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckc vddd 0 isldsm_clkgen
 c1 ph1 0 120f
-c2 ph1b 0 120f
+c2 ph1b 0 95f
 c3 ph1d 0 150f
 c4 ph1db 0 150f
 c5 ph2 0 120f
-c6 ph2b 0 120f
+c6 ph2b 0 95f
 c7 ph2d 0 60f
 c8 ph2db 0 60f
 c9 ckc 0 30f

@@ -3,8 +3,8 @@
 * 2.56 MHz through 200 Ohm, 1 ns edges) with its estimated loads, so the enables meet real clock edges
 * and the PH1 family they must not overlap. BIT and BITB: 0 to vddd with 1 ns edges through 2 kOhm
 * (an estimate of the comparator's latch output), moving 40 ns after CLK rises (in PH1, after the
-* decision), never in PH2; pattern 1 1 0 1 0 0 over six cycles. Loads: 100 fF on EA, EAB, EB, EBB
-* (transmission gates of both integrators). The DAC has a supply source of its own for its power.
+* decision), never in PH2; pattern 1 1 0 1 0 0 over six cycles. Loads: 70 fF on EA and EB (the VREFN
+* NMOS switches of both integrators), 75 fF on EAB and EBB (the VREFP PMOS switches), lines included. The DAC has a supply source of its own for its power.
 * Answers the architecture, blocks (isldsm_dac: enables only in PH2D) and Timing (DAC switches are
 * bottom-plate switches: they open after PH2 and are off before the PH1 family closes).
 * Figures: overlap_ns (time the EA pair and the EB pair are both on, over the run; must be 0),
@@ -24,11 +24,11 @@ vclk clk_src 0 pulse(0 {vddd} 20n 1n 1n {tclk/2-1n} {tclk})
 rclk clk_src clk 200
 xck clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckc vddd 0 isldsm_clkgen
 c1 ph1 0 120f
-c2 ph1b 0 120f
+c2 ph1b 0 95f
 c3 ph1d 0 150f
 c4 ph1db 0 150f
 c5 ph2 0 120f
-c6 ph2b 0 120f
+c6 ph2b 0 95f
 c7 ph2d 0 60f
 c8 ph2db 0 60f
 c9 ckc 0 30f
@@ -38,10 +38,10 @@ vbitb bitb_src 0 pwl(0 0 841.250n 0 842.250n {vddd} 1231.875n {vddd} 1232.875n 0
 rbit bit_src bit 2k
 rbitb bitb_src bitb 2k
 xdut bit bitb ph2d ph2db ea eab eb ebb vddac 0 isldsm_dac
-c10 ea 0 100f
-c11 eab 0 100f
-c12 eb 0 100f
-c13 ebb 0 100f
+c10 ea 0 70f
+c11 eab 0 75f
+c12 eb 0 70f
+c13 ebb 0 75f
 
 .control
 set noaskquit

@@ -1,20 +1,24 @@
 # clkgen: VDDD power above the digital budget
 
 **Failure.** The architecture, Power, gives VDDD 3 uW at tt, 1.2 V, for the clock generator, the
-switch drivers and the latch together. tb_clkgen at tt prints p_vddd_uw = 4.27 for the clock
-generator alone with its loads, and tb_dac at tt prints p_dac_uw = 0.84 for the DAC enables.
+switch drivers and the latch together. tb_clkgen at tt printed p_vddd_uw = 4.27 for the clock
+generator alone with its loads, and tb_dac at tt p_dac_uw = 0.84 for the DAC enables.
 
-**Cause.** The estimated switch gate loads on the clock generator's outputs add up to 930 fF
+**Cause.** The estimated switch gate loads on the clock generator's outputs added up to 930 fF
 (PH1, PH1B 120 fF each; PH1D, PH1DB 150 fF; PH2, PH2B 120 fF; PH2D, PH2DB 60 fF; CKC 30 fF). Each
-output charges and discharges once a period, so the loads alone take
-C V^2 f = 930 fF x 1.44 V^2 x 2.56 MHz = 3.43 uW. The DAC enables add 2 x 100 fF a period
-(0.74 uW). The budget is spent on the loads before any gate inside the blocks switches.
+output charges and discharges once a period, so the loads alone take C V^2 f = 3.43 uW at 930 fF.
 
 **What was done inside the block.** The first cut (drivers 1.0/2.0 um, delay inverters 0.15/0.3 um,
 buffers 0.3/0.6 um) took 1.10 uW above its loads (tb_clkgen with the loads set to 1 aF, tt). Minimum
-widths in the delay chains (their delay is set by L), minimum input and squaring inverters, and
-drivers sized for about 1 ns edges at ss_cold (edge_max_ns = 1.05) brought this to 0.83 uW.
+widths in the delay chains, minimum input and squaring inverters, and drivers sized for about 1 ns
+edges at ss_cold brought this to 0.83 uW.
 
-**Open.** Inside the clock generator only its own 0.83 uW is left to save. Meeting 3 uW needs smaller
-switch gates (fewer or narrower transmission gates on the clock lines) or a larger VDDD share in the
-architecture's power plan; the total of 17 uW against the 25 uW limit has room for it.
+**Loads.** The top-plate switches are single NMOS now (notes/switch-single-device.md): PH1B and PH2B
+lose 26 fF of PMOS gate each (95 fF in tb_clkgen), 880 fF in all, 3.25 uW. tb_clkgen (schematic):
+p_vddd_uw = 4.09 tt, 3.27 ss_cold, 5.18 ff_hot. The DAC enables drive half the gates (EA, EB 70 fF,
+EAB, EBB 75 fF): tb_dac p_dac_uw = 0.63 tt. Whole modulator, tt (mod, code 16, the redrawn clock
+generator of notes/clkgen-redesign.md): p_vddd_uw = 2.27 against 2.61 in the last CI run.
+
+**Open.** The redrawn clock generator (not in the product) took more of its own, 1.09 uW at tt:
+its NAND and NOR output gates have larger inputs than inverter drivers. Meeting 3 uW for the block
+with its loads still needs smaller switch gates or a larger VDDD share in the power plan.

@@ -10,4 +10,5 @@ and falling edges. At 1.08 V, 0 C, a minimum inverter loaded by a driver gate is
 whole allowance.
 
 **Fix.** That one inverter (B1b, B1d, B2b, B2d) at 0.3/0.6 um, the squaring inverter before it kept
-at minimum. tb_clkgen then prints skew_b_max_ns = 0.194 at ss_cold, 0.117 at tt, 0.094 at ff_hot.
+at minimum. tb_clkgen (loads of the single-device switches, PH1B and PH2B 95 fF) prints
+skew_b_max_ns = 0.120 at ss_cold, 0.064 at tt, 0.049 at ff_hot.

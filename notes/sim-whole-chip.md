@@ -43,10 +43,140 @@ a node pair with no DC path, held only by junction leakage, which the slow proce
 small. Started with CLK high (PH1: the plates on x1, which RST holds at VCM) the same ss_cold deck
 converges and runs; so does a power-up from zero (uic). The chip benches now start in PH1.
 
-## Still open: a trim trial that stops at ss_cold
-In the sign-off run of CI on 2026-12-23, the trim at ss_cold, mismatch sample 2, stopped at code 23
-(the fifth trial) with 'timestep too small' 8 us into the run (node vcm), with the options above;
-the other trials of that search and the other samples ran. The inputs are shorted in the trim, so
-x2 sits near zero and the comparator decides on microvolts: the latch's regeneration is the likely
-place where the step size collapses, not yet isolated. The rows that this run feeds stand in
-signoff/pending until it is.
+## A trim trial that stopped at ss_cold, mismatch sample 2
+
+### Failure
+In the sign-off run of CI on 2026-12-23, and again in `signoff sim signoff/isldsm.toml trim
+--corner ss_cold --samples 2` on the landed design, the trim at ss_cold, mismatch sample 2, stopped
+in its fifth trial (code 23) with 'Timestep too small; time = 8.00781e-06, timestep = 2.5e-20:
+trouble with node "vcm"'. The deck of that trial, rerun alone, stops at the same time point.
+
+### What the run shows
+The stop is at 20.5 clock periods, exactly the bench clock's falling-edge breakpoint (the end of
+PH1). The 20 ns steps before it are quiet: the modulator runs its idle pattern (1 1 0 0), the x1
+and x2 swings are normal, VCM sits at 0.599998 V, the comparator has decided. The first step after
+the breakpoint does not converge, and every smaller step fails too, down to 2.5e-20 s, where the
+20 pF at the VCM pin (the bench's reference decoupling) is a conductance of about 1e9 S in the
+companion model, far beyond what the solver's double precision resolves against the 1e-13 A
+current tolerance of the run. The same deck runs through with each one of: ngspice's default
+abstol and vntol (1e-12 A, 1e-6 V); abstol 1e-12 alone; vntol 1e-6 alone; gmin 1e-15; the VCM pin
+capacitor at 2 pF. A 10 ns maximum step did not help. No device in the chip was found at fault:
+every change to the circuit or the options moves the trajectory, so runs of this kind cannot pin
+the stop to one device.
+
+### Cause and fix
+The whole-chip options carried abstol 1e-13 A and vntol 1e-7 V, ten times below ngspice's
+defaults; the first step after a breakpoint that needs a second Newton try can then no longer
+converge at the largest capacitor, and the step collapses. The currents that the benches read are
+microamperes (the trim's 0.25 % windows are 36 nA at 14.5 uA), so 1e-12 A is still five orders
+below them. Whole-chip transients now run at ngspice's default abstol, vntol and gmin with
+method=gear and reltol 1e-4 ('chip' options in tcl/spice.tcl), which the kit notes also measured
+12 % faster under CI's load. The trim is also one continuing run now (no restart at each code).
+Run after the change: `signoff sim signoff/isldsm.toml trim --corner ss_cold --samples 2`, both
+samples finish (codes 22 and 25, errors 0.72 % and 1.06 %, 66 cycles each, schematic).
+
+## The trim as one continuing run
+Each trial of the first trim started a new run from RST: about 26 cycles a code at least, and
+156 cycles a search, 31 searches in CI. The search now runs one transient in ngspice's pipe mode
+and changes the code sources between windows (spice::session, trim::settle). On the landed design
+at tt: 8-cycle windows within 0.5 % take 90 cycles a search (code 16, 14.477 uA); 4-cycle windows
+within 0.5 % take 46 but read code 24 0.5 % low while the current still relaxed after the code
+step (its CMFB time constant, about 8 cycles); 4-cycle windows within 0.25 % take 62 cycles and
+find the same code and current (16, 14.475 uA). The error left when two successive windows agree
+is about their difference times tau over the window, so the last holds the current as well as the
+first; it is the trim's settling test now.
+
+## A held-grid run that stopped at fs_cold, 1.32 V, 0 C
+
+### Failure
+In CI on the commits of 2026-12-23 (the run that ended after 4719 s), the mod bench at fs_cold
+stopped in the held grid: the code that the fs_cold trim found, held at 1.32 V and 0 C, gave
+'Timestep too small; time = 4.02837e-07, timestep = 2.5e-20: trouble with node "vcm"', 1.03 clock
+periods after the start, still in RST. Run alone outside signoff (fs process, 1.32 V, 0 C, codes 0
+to 28 in steps of 4) only code 4 stops, at 4.02804e-07 s, in 6 s of simulation.
+
+### What the run shows
+The stop falls 12 ns after the rising CLK edge, where the comparator's clock rises, the StrongARM
+regenerates (its outputs at 3.5e10 V/s) and the PH1D edge lands within the same nanosecond. The
+same deck passes that point with each one of: chgtol 1e-16, abstol 1e-11, vntol 1e-5, rshunt 1e12,
+method=trap; the VCM pin capacitor at 19 or 21 pF, its resistor at 900 Ohm, 1 or 10 Ohm in series
+with it; 2 ns bench clock edges; a maximum step of 10, 15, 19 or 25 ns. gmin 1e-12 stops the same
+way. So the stop is no property of the circuit: it is one unlucky sequence of time points, which
+any small change moves away. Tightening the tolerances to be safe costs much more (chgtol 1e-16:
+8.7 s a cycle against 3.6 s with abstol 1e-11, fs, 1.32 V, 0 C).
+
+### Fix
+A whole-chip transient that stops with 'Timestep too small' runs once more from its start with the
+maximum step 5 % shorter, 19 ns instead of 20 ns: the same circuit and tolerances, another sequence
+of time points (spice::run for the mod and crossing runs, trim::once for the trim's continuing runs
+and the held grid). The run prints that it ran again, the cycles of both runs count in CI's budget,
+and a second stop fails the bench. Run after the change: the held run of code 4 at fs, 1.32 V, 0 C
+stops, runs again and settles at 10.409 uA (14 chip cycles in all, schematic).
+
+## Stops that the retry did not save: mod at ff_hot, start-up at fs_cold
+
+### Failure
+In CI on 2026-12-24 (clean clone of the commit that set the bench minutes), the mod bench at
+ff_hot stopped with 'Timestep too small' 289 clock periods into its 293 (node vcm), and its
+rerun with the 19 ns step stopped again after 40 cycles (t = 15.8206 us, node vcm). The start-up
+deck at fs_cold stopped at t = 10.15625 us (node vdda_a). Both decks, rerun alone from their run
+folders, stop at the same time points.
+
+### What the runs show
+The node that ngspice names is no clue: its convergence test stops at the first node of the list
+that fails, and vcm (mod) and vdda_a (start-up) are the first nodes not set by a source. Rerun
+with ngdebug, the operating point's first iterations give NaN at that node; the transient's
+messages were cut off after the tenth warning. The stops fall on the bench clock's edges (0.27 ns
+into a falling edge, or 12 ns after a rising one, where the comparator regenerates). ITL4 of 30
+or 100 changes nothing (ngspice raises it to 100 anyway), and KLU stops at the same time point as
+the sparse solver, so the solver's pivoting is not the cause. Counted over 100-cycle runs of the
+rerun's deck (ff_hot, code 9 held, 1.32 V, 70 C; amp1 extracted, the other leaves from their
+schematics), six maximum steps from 17 to 22 ns each:
+
+| options | runs that stopped | time a cycle, 4 runs sharing the cores |
+|---|---|---|
+| trtol 7 (whole-chip options until now) | 3 of 6 (KLU: 2 of 6) | 5.4 s |
+| trtol 7, maximum step 4.6-5.6 ns | 1 of 6 | |
+| trtol 3 | 1 of 6 | 6.4 s |
+| trtol 1 | 0 of 6 | 7.9 s |
+| trtol 7, 2 ns clock edges | 0 of 6 | |
+| trtol 7, clock from a smooth source (tanh, no breakpoints) | 6 of 6, within 16 cycles | |
+| trtol 7, method=trap | 0 of 6 | 5.3 s, against 6.5 s for gear run beside it |
+
+The smooth clock stops within one maximum step before an edge: without the pulse source's
+breakpoints, the step runs into the edge. So the stops come where one time step has to carry a
+fast edge through the kit's MOS, and fewer stops come with shorter steps on the edges. The 2 ns
+edge is not taken: the benches' clock has a 1 ns edge by the architecture.
+
+### What was tried in CI
+The mod bench's 288-cycle run and the start-up deck ran with trtol 1 in the next CI on a clean
+clone (2026-12-24, commit bc74c40). It did not hold: the mod run at ff_hot stopped after 105
+cycles (t = 41.2112 us, 0.3 ns into a falling CLK edge, node vcm), and the start-up deck at ff_hot
+stopped at t = 18.1644 us, again 0.3 ns into a falling edge, with clk_b (the output of the clock
+generator's input inverter) as the node that failed. That run was stopped there; trtol 1 cost
+about 46 % more a cycle and did not remove the stops, so it was taken out again.
+
+More counts on the same 100-cycle ff_hot deck: bypass=0 stops at exactly the same time point as
+the default (so device bypass plays no part, and the stop is fixed by the trajectory). A
+transistor of the input inverter's size, swept slowly through Vds = 0 at ff_hot with its gate at
+0.9 V, shows no jump in its gate charge. method=trap, which counted best in the table above, ran
+the start-up decks of fs_cold and ff_hot that had stopped, but stopped the ss_cold start-up deck
+after 33 cycles (t = 12.9088 us), which gear runs through; so it was not taken either.
+
+### Status
+Open. The stops fall 0.3 ns into a falling CLK edge, where the clock generator's input inverter
+switches, or about 12 ns after a rising edge, where the comparator regenerates; about one in 200
+to 300 whole-chip cycles at ff_hot with the code held at 1.32 V and 70 C, far fewer at the other
+corners. A run that stops after its rerun leaves its rows without a figure, and CI fails. The
+next step is to find the device that gives NaN in those Newton iterations (ngspice's debug output
+is limited to ten NaN warnings, all of them used by the operating point) and to decide whether a
+change of the clock generator's input stage or a model option removes it.
+
+A lead for the fix: ngspice 45 saves and loads the state of a stopped transient (snsave, snload).
+On the whole chip, the 100-cycle ff_hot deck that stops at 15.8206 us was run in pipe mode to
+15.603 us (stop when), saved with snsave, and loaded by a new ngspice process with `snload DECK
+FILE`; `resume` went on from 15.603 us and passed the former stop to the end at 17 us, with no
+option changed, with trtol 1, and with a maximum step of 18 ns (one run each). The restart from
+the snapshot begins a new step sequence, so the stop is not met again. A long run that saves a
+snapshot every few cycles could thus go on after a stop from the last snapshot instead of from
+its start, for the cost of those few cycles. Not built yet.

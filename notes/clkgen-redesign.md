@@ -1,0 +1,63 @@
+# clkgen: failures met while redrawing it for fewer gates in series (not in the product)
+
+Runs: scratch copies of isldsm_clkgen as hand-written subcircuits, then the xschem leaf, on
+tb_clkgen (its loads as now: PH1 120, PH1B 95, PH1D 150, PH1DB 135, PH2 120, PH2B 95, PH2D and PH2DB
+60, CKC 30 fF) at the five corners, and the block alone for 11 cycles with the whole-chip options
+for its time points.
+
+## A NOR latch and four-inverter chains take the time points
+The old cross-coupled NOR with chains of long-L inverters is the cost (notes/clkgen-sim-cost.md).
+A first redraw that kept the structure (NOR, one ramp, squarers, drivers, then the late ramp from
+the PH pin) still took 3,550 accepted points: the late phase rose one ramp after the top phase and
+every ramp reset ran three more gates after the outputs. Fix: PHkD = latek and rk, so that PHD
+rises with PH from the same gap signal and only its fall waits for the late ramp; the late ramp
+runs from the clock itself (its reset falls in the CLK edge's own burst).
+
+## Squarers on a slow ramp burn power
+tb_clkgen with the loads at 1 aF (the block's own power) at tt: 0.94 uW against 0.83 uW for the old
+block. A charge count per gate (a 0 V source in each gate's VDDD leg, scratch) gave 20-25 fC a
+cycle in each squaring inverter after a ramp and in the input inverter (which also drives a
+long-L gate): the ramp holds a minimum-length inverter in its crowbar region for 1-2 ns. Fix: the
+first squarer after each ramp has a strong device for the timed edge and a weak one (0.15/0.5) for
+the reset; 0.90 uW. The rest is the NOR and NAND output gates, whose inputs are larger than an
+inverter driver's: see notes/clkgen-power.md.
+
+## Weak squarers move the trip point
+With the first squarer at 0.2 um and a weak PMOS, tb_clkgen gave skew_b_max_ns = 0.337 at sf_hot
+(over 0.3) and late_min_ns = 1.97 at ff_hot (under 2): a weak squarer trips lower on the ramp,
+earlier, and drives the output gates more slowly. Fix: the strong device at 0.3 um, the late ramp
+at L = 5.2 um and the gap ramp at 6 um.
+
+## Pin order of a leaf follows its pin symbols
+The first xschem transmission gate wrote `.subckt isldsm_tg EN ENB A B VDDD VSS`, while every
+instance passes A B EN ENB VDDD VSS: xschem orders a leaf's ports by its pin symbols as placed.
+Fix: the pins placed in port order; `grep .subckt build/netlist/*.spice` checked against the
+instances after `make netlist`. A NOR input routed to the wrong gate position (x+80, not the NMOS
+gate at x+100) left five undriven nets: xschem's netlist log lists them (`-l FILE`); each leaf is
+now compared device by device with its hand-written reference before a bench runs.
+
+## PHD rising with PH: the ss_cold modulator run stops
+With PHkD = latek and rk (PHD closing together with PH), `tclsh tcl/mod.tcl ss_cold OUT 25` stopped
+with 'timestep too small' at node vcm 3.13 us and, after Cs2d's VCM switches went back to
+transmission gates (notes/switch-single-device.md), at 8.60 us, each time as PH1 and PH1D rose; a
+scratch rerun of that deck with an RC delay of about 2 ns on the PHD gates' enables ran 30 cycles.
+Fix: PHkD = latek and ek, ek = rk after a short ramp (PMOS 0.15/2.5) and two inverters: the bottom
+plates close after the top plates, as in the old block (6 MOS a phase). The ss_cold run then also
+needed the old DAC (notes/dac-one-gate.md).
+
+## The redrawn block stops the ss_cold modulator run (open)
+Full runs of `tclsh tcl/mod.tcl ss_cold OUT 25` (scratch worktree copies, schematic), each stopped
+with 'timestep too small' at node vcm:
+| clock generator | switches | DAC | result |
+|---|---|---|---|
+| redrawn, PHD with PH | single-device | one gate | 3.13 us (with NMOS at VCM), 8.60 us |
+| redrawn, PHD 1.5 ns after PH | single-device | old | 38.87 us (CLK falling breakpoint) |
+| redrawn, PHD 1.5 ns after PH | old (m=2 repeated) | old | 68.95 us (CLK falling breakpoint) |
+| redrawn, CLK through a minimum input buffer | single-device | old | 9.39 us |
+| old | single-device | old | ran through: track_err_fs = 0.00205 |
+At tt (one-gate DAC, PHD with PH) and ff_hot (old DAC, PHD after PH) the redrawn block ran the
+288 cycles (0.00205 and 0.00184). Cause not found in the time of this task: the old block differs
+in its slow edges (four long-L stages, buffers) and in CKC falling 4-6 ns before PH1; the redrawn
+one switches large gates within a nanosecond of the CLK edge. Fix: none yet; the product keeps the
+old isldsm_clkgen. Its power also rose: 1.09 uW of its own at tt (tb_clkgen, loads at 1 aF) against
+0.83 uW for the old block, 4.31 against 4.09 uW with the loads.
