@@ -74,9 +74,6 @@ shn xb.xbias.ngate 0 hold 0 swhold
 save v(xa.ib1) v(xa.ib2) v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n)
 + v(xb.ib1) v(xb.ib2) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
 tran 3.125n 24u 0 20n uic
-* two whole modulators over 24 us: the cycles that CI's budget counts
-let chip_cycles = floor(2*24e-6/390.625e-9 + 0.5)
-echo "chip_cycles = $&chip_cycles"
 * uniform samples 3.125 ns apart: a cycle is 125 samples, its end of PH2 sample 122
 linearize v(xa.ib1) v(xa.ib2) v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.ib1) v(xb.ib2) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
 let b1a = v(xa.ib1)

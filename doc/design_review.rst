@@ -3,7 +3,7 @@ Design review table
 
 Every finding of the reviews of isldsm: the design review of the plan (R1-R6), the second review of
 the plan (S1-S2), the review of the first landing (C1-C11), and what the runs since then found
-(D1-D3). Severity: high (a row of the specification or CI fails), medium (a figure is wrong or
+(D1-D4). Severity: high (a row of the specification or CI fails), medium (a figure is wrong or
 unmeasured), low (a habit). The figures of each run are in the README's results table and in the
 notes named here; a bench named here runs in CI at every corner of its row unless said otherwise.
 
@@ -116,17 +116,20 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - as D1
    * - D3: the held grid's run stops with 'Timestep too small' (fs_cold, 1.32 V, 0 C) in CI
      - high
-     - No circuit cause (any small change of the step sequence passes); the run goes once more from
-       its start with a 5 % shorter maximum step; a second stop fails (notes, whole-chip transients).
+     - No circuit cause found (any small change of the step sequence passes); fixed with D4 by the
+       ladder of attempts (notes, whole-chip transients).
      - mod bench, held grid; tests retry/*
-   * - D4: whole-chip runs stop with 'Timestep too small' 0.3 ns into a falling CLK edge (mod
-       at ff_hot and its rerun; start-up deck at fs_cold, then at ff_hot; CI of 2026-12-24)
+   * - D4: whole-chip runs stop with 'Timestep too small' at clock edges (mod at ff_hot and its
+       rerun; start-up deck at fs_cold, then at ff_hot; CI of 2026-12-24)
      - high
-     - Open: about one stop in 200-300 cycles at ff_hot with the code held at 1.32 V and 70 C.
-       trtol 1 removed them from six 100-cycle runs but not from CI, and was taken out; the
-       solver, ITL4 and device bypass play no part. A stop that its rerun does not save fails CI.
-       Lead: a snapshot (snsave) loaded and resumed runs past the stop; not built yet.
-     - mod and startup benches at every corner (notes, whole-chip transients)
+     - The cause in the kit's models is not found. Gear stops at ff_hot (3 of 6 100-cycle runs),
+       trapezoidal at ss_cold (2 of 4), neither stops where the other does; a snapshot resumed in a
+       new process does not continue the run (0.016 V off on x1 at once), a shunt capacitance on
+       every node stops too; a pause just before a stop passes it. Every whole-chip transient now
+       runs trapezoidal, then gear from its start if it stops, then the farther one again with a
+       pause before each of its stops (twice at most); the start-up bench is a command bench so
+       that it does the same.
+     - every chip bench at every corner in CI; tests retry/* (a stand-in simulator that stops)
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium

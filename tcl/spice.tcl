@@ -19,13 +19,30 @@ namespace eval spice {
     # session runs: CI's budget is kept in these (the design review, R6)
     variable period 0
     variable cycles [dict create chip 0 openloop 0]
-    # precise: leaf benches, the amp staircase, loop gains, noise. chip: whole-chip transients, at
-    # ngspice's default gmin, abstol and vntol; the tighter abstol and vntol of 'precise' let a
-    # trim at ss_cold die at a clock edge (see the note on whole-chip transients). trtol 30,
-    # reltol 1e-3 and KLU each stop the whole chip somewhere.
+    # precise: leaf benches, the amp staircase, loop gains, noise. Whole-chip transients (kind
+    # chip) take their options from chip_methods below, at ngspice's default gmin, abstol and
+    # vntol; the tighter abstol and vntol of 'precise' let a trim at ss_cold die at a clock edge
+    # (see the note on whole-chip transients). trtol 30, reltol 1e-3 and KLU each stop the whole
+    # chip somewhere.
     variable opts [dict create \
-        precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15" \
-        chip    ".option method=gear reltol=1e-4"]
+        precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15"]
+    # Whole-chip transients stop now and then with 'Timestep too small' at a clock edge (the
+    # comparator's regeneration, the clock generator's input inverter). A stop is fixed by the run's
+    # sequence of time points: the same deck stops at the same time point every time. So a run that
+    # stops runs again from its start (see the note on whole-chip transients):
+    #  - first with each method of chip_methods in turn: trapezoidal (30 % cheaper a cycle, and the
+    #    fewest stops at ff_hot), then gear (the fewest at ss_cold);
+    #  - then, up to chip_replays times, the attempt that went farthest once more with a pause
+    #    (stop when time, resume) pause_lead before each stop that it met, pause_lead longer on each
+    #    replay. Up to that pause the replay is the same run; the pause puts a time point there and
+    #    the run goes on by another sequence of time points, past the stop.
+    # A run that stops in every attempt fails. The two methods agree (at tt, 25 cycles of the tone:
+    # the VDDA current within 0.01 %, x1 within 0.5 mV).
+    variable chip_methods [list \
+        ".option method=trap reltol=1e-4" \
+        ".option method=gear reltol=1e-4"]
+    variable chip_replays 2
+    variable pause_lead 2e-9
 }
 
 proc spice::under_signoff {} {
@@ -95,9 +112,18 @@ proc spice::folder {name} {
 
 # Run BODY (circuit and .control lines, no models) at corner dict C in folder NAME.
 # Returns a dict of the printed figures. 'may_fail' lists figures whose failure is tolerated.
-proc spice::run {name c body {may_fail {}} {kind precise} {retry 1}} {
+# kind chip: a whole-chip transient, run as spice::next_attempt says; history holds the attempts
+# made so far ({options pauses stop_time} each), and the later attempts run in NAME/retryN.
+proc spice::run {name c body {may_fail {}} {kind precise} {history {}}} {
     variable opts
-    set options [dict get $opts $kind]
+    set pauses {}
+    if {$kind eq "chip"} {
+        lassign [spice::next_attempt $history] options pauses
+        set run_body [spice::with_pauses $body $pauses]
+    } else {
+        set options [dict get $opts $kind]
+        set run_body $body
+    }
     set dir [spice::folder $name]
     set fh [open [file join $dir run.sp] w]
     puts $fh "* isldsm run $name at [dict get $c name], [dict get $c vdd] V, [dict get $c temp] C"
@@ -108,27 +134,34 @@ proc spice::run {name c body {may_fail {}} {kind precise} {retry 1}} {
     if {![regexp {\.include\s+\S*spice/isldsm_} $body]} {
         puts $fh [spice::levels]
     }
-    puts $fh $body
+    puts $fh $run_body
     puts $fh ".end"
     close $fh
     spice::spiceinit $dir
     set cwd [pwd]
     cd $dir
     if {[regexp -line {^\s*tran\s+\S+\s+(\S+)} $body -> tstop]} {
-        spice::tally $body $tstop
+        spice::tally $body [spice::number $tstop]
     }
     set status [catch {exec ngspice -b run.sp >& run.log} err]
     cd $cwd
     set log [spice::slurp [file join $dir run.log]]
-    if {$kind eq "chip" && $retry && [spice::timestep_stop $log]} {
-        set again [spice::shorter_step $body]
-        puts "spice: $name stopped with 'Timestep too small' (see $dir/run.log); run once more from\
-              its start with the maximum step 5 % shorter"
-        return [spice::run $name/retry $c $again $may_fail $kind 0]
+    if {$kind eq "chip" && [spice::timestep_stop $log]} {
+        lappend history [list $options $pauses [spice::stop_time $log]]
+        set next [spice::next_attempt $history]
+        if {$next eq ""} {
+            error "spice: ngspice stopped the run with 'Timestep too small' in each of its\
+                   [llength $history] attempts; the last in $dir/run.log"
+        }
+        puts "spice: $name stopped with 'Timestep too small' at [spice::stop_time $log] s (see\
+              $dir/run.log); run again from its start: [spice::attempt_text $next]"
+        set base [regsub {/retry[0-9]+$} $name {}]
+        return [spice::run $base/retry[llength $history] $c $body $may_fail $kind $history]
     }
     if {$status} {
         error "spice: ngspice failed in $dir ($err); see run.log"
     }
+    set log [spice::drop_pauses $log [llength $pauses] $dir]
     foreach pat {{Error} {error:} {Fatal} {timestep too small} {simulation interrupted} {doAnalyses:}} {
         if {[string first $pat $log] >= 0} {
             error "spice: ngspice reported '$pat' in $dir/run.log"
@@ -137,25 +170,77 @@ proc spice::run {name c body {may_fail {}} {kind precise} {retry 1}} {
     return [spice::figures $log $dir $may_fail]
 }
 
-# A whole-chip transient that ngspice stops with 'Timestep too small' is run once more from its
-# start with the transient's maximum step 5 % shorter (20 ns -> 19 ns): the same circuit and the
-# same tolerances, another sequence of time points. Such stops are rare and fall where a clock edge
-# and the comparator's regeneration land together; any small change of the step sequence (the
-# maximum step, or 5 % on the VCM pin's capacitor) passes them (see the note on whole-chip
-# transients). A second stop fails the run. spice::run does this for kind chip; trim.tcl for its
-# continuing runs.
 proc spice::timestep_stop {text} {
     return [string match -nocase "*timestep too small*" $text]
 }
 
-# BODY (or one tran line) with the maximum step of its tran line 5 % shorter.
-proc spice::shorter_step {body} {
-    if {![regexp -line {^(\s*tran\s+\S+\s+\S+\s+\S+\s+)([0-9.]+)n\s*$} $body line head step]} {
-        error "spice: no 'tran TSTEP TSTOP TSTART TMAX' line with TMAX in ns in the run"
+# The time (s) at which ngspice stopped a run, from its report.
+proc spice::stop_time {text} {
+    if {![regexp -nocase {timestep too small; time = ([-+0-9.eE]+)} $text -> t]} {
+        error "spice: a stop with no time in the report: [string range $text 0 200]"
     }
-    set new "$head[format %g [expr {0.95 * $step}]]n"
+    return $t
+}
+
+# The next attempt of a whole-chip transient after the attempts in history ({options pauses
+# stop_time} each): {options pauses}, or "" when none is left.
+proc spice::next_attempt {history} {
+    variable chip_methods; variable chip_replays; variable pause_lead
+    set n [llength $history]
+    set m [llength $chip_methods]
+    if {$n < $m} { return [list [lindex $chip_methods $n] {}] }
+    set k [expr {$n - $m + 1}]
+    if {$k > $chip_replays} { return "" }
+    lassign [lindex [lsort -real -index 2 $history] end] options pauses tstop
+    lappend pauses [expr {$tstop - $k * $pause_lead}]
+    return [list $options [lsort -real -unique $pauses]]
+}
+
+# An attempt in words, for the log.
+proc spice::attempt_text {attempt} {
+    lassign $attempt options pauses
+    regexp {method=(\w+)} $options -> method
+    if {![llength $pauses]} { return "method $method" }
+    return "method $method, pausing at [join $pauses {, }] s"
+}
+
+# BODY with a pause at each time of pauses: 'stop when' lines before its tran line and as many
+# 'resume' lines after it.
+proc spice::with_pauses {body pauses} {
+    if {![llength $pauses]} { return $body }
+    if {![regexp -line {^\s*tran\s.*$} $body line]} {
+        error "spice: no tran line in a whole-chip run"
+    }
+    set pre {}
+    foreach p $pauses { lappend pre "stop when time = $p" }
+    set post [lrepeat [llength $pauses] resume]
     set i [string first $line $body]
+    set new "[join $pre \n]\n$line\n[join $post \n]"
     return [string replace $body $i [expr {$i + [string length $line] - 1}] $new]
+}
+
+# The log of a batch run with n pauses, less what each pause prints: a 'tran simulation
+# interrupted' line and the doAnalyses line before it. A count other than n fails the run.
+proc spice::drop_pauses {log n dir} {
+    set out {}
+    set seen 0
+    foreach line [split $log \n] {
+        if {[string match "*simulation interrupted*" $line]} {
+            incr seen
+            # the doAnalyses line before it, with the blank lines between
+            set k [llength $out]
+            while {$k > 0 && [string trim [lindex $out [expr {$k - 1}]]] eq ""} { incr k -1 }
+            if {$k > 0 && [string match "*doAnalyses:*" [lindex $out [expr {$k - 1}]]]} {
+                set out [lrange $out 0 [expr {$k - 2}]]
+            }
+            continue
+        }
+        lappend out $line
+    }
+    if {$seen != $n} {
+        error "spice: the run in $dir paused $seen times, not $n; see run.log"
+    }
+    return [join $out \n]
 }
 
 # A continuing run: the deck without a .control block, driven one command at a time through
@@ -167,13 +252,22 @@ namespace eval spice {
     variable nsession 0
 }
 
-proc spice::session {name c body {kind chip}} {
+# kind chip: attempt is {options pauses} of spice::next_attempt (the first attempt if none is
+# given); spice::advance pauses at each time of pauses on its way.
+proc spice::session {name c body {kind chip} {attempt {}}} {
     variable opts; variable sessions; variable nsession
     set dir [spice::folder $name]
     set fh [open [file join $dir run.sp] w]
     puts $fh "* isldsm run $name at [dict get $c name], [dict get $c vdd] V, [dict get $c temp] C"
     puts $fh [spice::header $c]
-    puts $fh [dict get $opts $kind]
+    set pauses {}
+    if {$kind eq "chip"} {
+        if {$attempt eq ""} { set attempt [spice::next_attempt {}] }
+        lassign $attempt options pauses
+        puts $fh $options
+    } else {
+        puts $fh [dict get $opts $kind]
+    }
     puts $fh [spice::cells]
     puts $fh [spice::levels]
     puts $fh $body
@@ -187,7 +281,7 @@ proc spice::session {name c body {kind chip}} {
     cd $cwd
     fconfigure $chan -buffering line
     set log [open [file join $dir run.log] w]
-    set sessions($h) [dict create chan $chan log $log dir $dir body $body now 0]
+    set sessions($h) [dict create chan $chan log $log dir $dir body $body now 0 pauses $pauses]
     spice::send $h "echo session $name"
     return $h
 }
@@ -215,7 +309,12 @@ proc spice::send {h cmd {may_fail {}}} {
     set text [join $out \n]
     puts $log $text
     flush $log
-    foreach pat {{Error} {error:} {Fatal} {timestep too small}} {
+    foreach line $out {
+        if {[spice::timestep_stop $line]} {
+            spice::abort $h "ngspice reported '[string trim $line]' after '$cmd'"
+        }
+    }
+    foreach pat {{Error} {error:} {Fatal}} {
         if {[string first $pat $text] >= 0} {
             spice::abort $h "ngspice reported '$pat' after '$cmd'"
         }
@@ -236,8 +335,17 @@ proc spice::send {h cmd {may_fail {}}} {
     return $text
 }
 
-# Run the transient on to time t (s): the first call starts it, later calls resume it.
+# Run the transient on to time t (s): the first call starts it, later calls resume it. On the way
+# it pauses at each of the session's pauses (spice::next_attempt) that falls before t.
 proc spice::advance {h t} {
+    variable sessions
+    foreach p [dict get $sessions($h) pauses] {
+        if {$p > [dict get $sessions($h) now] && $p < $t} { spice::advance_to $h $p }
+    }
+    spice::advance_to $h $t
+}
+
+proc spice::advance_to {h t} {
     variable sessions
     spice::send $h "stop when time = $t"
     if {[dict exists $sessions($h) started]} {
@@ -291,18 +399,28 @@ proc spice::abort {h why} {
     error "spice: $why in $dir; see run.log"
 }
 
+# A SPICE number with its scale suffix (24u, 3.125n, 1meg) as a Tcl double.
+proc spice::number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*$} $text -> v sfx]} {
+        error "spice: '$text' is not a number"
+    }
+    set scale [dict create "" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    return [expr {$v * [dict get $scale [string tolower $sfx]]}]
+}
+
 # Count the cycles of a transient of length tstop (s) on the circuit that body instantiates.
 proc spice::tally {body tstop} {
     variable period; variable cycles
     if {$period <= 0} { return }
-    if {[regexp -nocase -line {^\s*x\S+\s.*\sisldsm_core\s*$} $body]} {
+    # each instance of the circuit counts (the start-up deck holds two whole modulators)
+    if {[set n [regexp -all -nocase -line {^\s*x\S+\s.*\sisldsm_core\s*$} $body]]} {
         set kind chip
-    } elseif {[regexp -nocase -line {^\s*x\S+\s.*\sisldsm_int1\s*$} $body]} {
+    } elseif {[set n [regexp -all -nocase -line {^\s*x\S+\s.*\sisldsm_int1\s*$} $body]]} {
         set kind openloop
     } else {
         return
     }
-    dict incr cycles $kind [expr {int(round($tstop / $period))}]
+    dict incr cycles $kind [expr {$n * int(round($tstop / $period))}]
 }
 
 proc spice::print_cycles {} {

@@ -39,18 +39,16 @@ proc trim::at_tester {c} {
 
 # One continuing transient of the chip at corner c with the inputs shorted: RST for rst cycles, then
 # the code sources are altered between windows as the search goes on. Returns a session handle.
-proc trim::start {c code tag {again 0}} {
+proc trim::start {c code tag {attempt {}} {n 0}} {
     variable rst; variable max_cycles
     set body [chip::circuit $code {dc 0} $rst]
     set name trim_$tag/[dict get $c name]
-    if {$again} { append name /retry }
-    set h [spice::session $name $c $body chip]
+    if {$n} { append name /retry$n }
+    set h [spice::session $name $c $body chip $attempt]
     # stop time: enough for seven codes at their longest; the search stops the run long before
     set tstop [chip::ncycles_time [expr {$rst + 7 * $max_cycles + 8}]]
     spice::send $h "save i(vdda)"
-    set tran "tran 5n $tstop 0 20n"
-    if {$again} { set tran [spice::shorter_step $tran] }
-    spice::set_tran $h $tran
+    spice::set_tran $h "tran 5n $tstop 0 20n"
     variable state
     set state($h) [dict create c $c n $rst code $code]
     spice::advance $h [chip::ncycles_time $rst]
@@ -112,19 +110,30 @@ proc trim::search {c {tag t}} {
     return [trim::once $c 16 $tag trim::sar]
 }
 
-# One continuing run from RST at code, driven by proc; a run that ngspice stops with 'Timestep too
-# small' starts once more with the maximum step 5 % shorter (spice::shorter_step).
+# One continuing run from RST at code, driven by proc. A run that ngspice stops with 'Timestep too
+# small' starts again from RST as spice::next_attempt says (the other method, then the attempt that
+# went farthest with a pause before its stop); the search is the same in every attempt, so a
+# replay makes the same choices up to its pause. A stop in the last attempt, or any other error,
+# fails.
 proc trim::once {c code tag proc} {
-    foreach again {0 1} {
+    set history {}
+    while {1} {
+        set attempt [spice::next_attempt $history]
         set h ""
-        if {![catch {set h [trim::start $c $code $tag $again]; $proc $h} r]} {
+        if {![catch {set h [trim::start $c $code $tag $attempt [llength $history]]; $proc $h} r]} {
             trim::done $h
             return $r
         }
         set why $r
         if {$h ne ""} { catch {trim::done $h} }
-        if {$again || ![spice::timestep_stop $why]} { error $why }
-        puts "trim: $why; run once more from RST with the maximum step 5 % shorter"
+        if {![spice::timestep_stop $why]} { error $why }
+        lappend history [list {*}$attempt [spice::stop_time $why]]
+        set next [spice::next_attempt $history]
+        if {$next eq ""} {
+            error "trim: ngspice stopped the run with 'Timestep too small' in each of its\
+                   [llength $history] attempts: $why"
+        }
+        puts "trim: $why; run again from RST: [spice::attempt_text $next]"
     }
 }
 

@@ -9,6 +9,8 @@
 #   cycles    the cycle count by bench of a sign-off run, and its failures
 #   session   a continuing run stops, measures and alters; a failed measure or an early end fails
 #   trim      the search and its settling test on a current with a known answer
+#   retry     a whole-chip run that ngspice stops runs again as the next attempt; stops in every
+#             attempt, or another error, fail
 #   leaf      every leaf bench runs at tt without an error or a failed measure
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -147,13 +149,30 @@ check trim/slow_settle [expr {!$rc && [dict get $r code] == 18}] "a current that
 set rc [catch {trim_case 10.0 0.25 1 14.49 0.2} msg]
 check trim/no_settle [expr {$rc && [string match "*did not settle*" $msg]}] "a current that never settles gave: $msg"
 
-# ---- a whole-chip run that ngspice stops with 'Timestep too small' runs once more with the
-# maximum step 5 % shorter (spice::shorter_step, trim::once); the simulator is replaced here by
-# procedures that stop as told
-check retry/shorter_step [expr {[spice::shorter_step "save v(a)\ntran 5n 1e-6 0 20n\n.endc"] eq "save v(a)\ntran 5n 1e-6 0 19n\n.endc"}] \
-    "20n did not become 19n"
-check retry/no_tmax [catch {spice::shorter_step "tran 5n 1e-6"}] "a tran line without a maximum step was not refused"
-proc retry_case {stops {why "doAnalyses: TRAN:  Timestep too small; time = 4e-07"}} {
+# ---- a whole-chip run that ngspice stops with 'Timestep too small' runs again from its start as
+# spice::next_attempt says: the other method, then the attempt that went farthest with a pause
+# before its stop (spice::run, trim::once); the simulator is replaced here by procedures, or by a
+# stand-in ngspice on PATH, that stop as told
+set trap [lindex $spice::chip_methods 0]
+set gear [lindex $spice::chip_methods 1]
+check retry/methods [expr {[string match *method=trap* $trap] && [string match *method=gear* $gear]}] \
+    "the methods are not trapezoidal, then gear: $spice::chip_methods"
+set a [spice::next_attempt [list [list $trap {} 4e-7] [list $gear {} 3e-7]]]
+check retry/farthest [expr {[lindex $a 0] eq $trap && [lindex $a 1] eq [list [expr {4e-7 - $spice::pause_lead}]]}] \
+    "after trap at 4e-7 and gear at 3e-7: $a"
+set a [spice::next_attempt [list [list $trap {} 4e-7] [list $gear {} 3e-7] [list $trap {3.98e-7} 6e-7]]]
+check retry/second_pause [expr {[lindex $a 1] eq [list 3.98e-7 [expr {6e-7 - 2 * $spice::pause_lead}]]}] \
+    "the second replay does not pause before both stops: $a"
+check retry/last [expr {[spice::next_attempt [lrepeat [expr {2 + $spice::chip_replays}] [list $trap {} 1e-7]]] eq ""}] \
+    "an attempt was left after every attempt stopped"
+set b [spice::with_pauses "save v(a)\ntran 5n 1e-6 0 20n\nmeas tran x avg v(a)" {1e-7 2e-7}]
+check retry/with_pauses [expr {$b eq "save v(a)\nstop when time = 1e-7\nstop when time = 2e-7\ntran 5n 1e-6 0 20n\nresume\nresume\nmeas tran x avg v(a)"}] \
+    "got: $b"
+check retry/drop_pauses [expr {[spice::drop_pauses "a\ndoAnalyses: Too many iterations\n\ntran simulation interrupted\nb" 1 d] eq "a\nb"}] \
+    "a pause's report was not dropped"
+check retry/extra_pause [catch {spice::drop_pauses "doAnalyses: x\ntran simulation interrupted" 0 d}] \
+    "an interruption in a run without pauses was not caught"
+proc retry_case {stops {why "doAnalyses: TRAN:  Timestep too small; time = 4e-07, timestep = 2.5e-20"}} {
     set i [interp create]
     $i eval [list set ::env(PDK_ROOT) $::env(PDK_ROOT)]
     $i eval [list source [file join $::root tcl trim.tcl]]
@@ -161,7 +180,7 @@ proc retry_case {stops {why "doAnalyses: TRAN:  Timestep too small; time = 4e-07
     $i eval [list set ::why $why]
     $i eval {
         set ::starts {}
-        proc trim::start {c code tag {again 0}} { lappend ::starts $again; return h$again }
+        proc trim::start {c code tag {attempt {}} {n 0}} { lappend ::starts $n; return h$n }
         proc trim::done {h} {}
         proc fake {h} {
             if {[llength $::starts] <= $::stops} { error "spice: ngspice reported '$::why' after 'tran'" }
@@ -175,10 +194,49 @@ proc retry_case {stops {why "doAnalyses: TRAN:  Timestep too small; time = 4e-07
 }
 lassign [retry_case 1] rc r starts
 check retry/once [expr {!$rc && $r eq "ok" && $starts eq "0 1"}] "one stop: $rc $r, starts $starts"
-lassign [retry_case 2] rc r starts
-check retry/twice [expr {$rc && $starts eq "0 1"}] "two stops were not an error: $rc $r, starts $starts"
+lassign [retry_case 3] rc r starts
+check retry/thrice [expr {!$rc && $r eq "ok" && $starts eq "0 1 2 3"}] "three stops: $rc $r, starts $starts"
+lassign [retry_case 4] rc r starts
+check retry/every [expr {$rc && $starts eq "0 1 2 3"}] "four stops were not an error: $rc $r, starts $starts"
 lassign [retry_case 1 "Error: measure failed"] rc r starts
 check retry/other [expr {$rc && $starts eq "0"}] "another error was run again: $rc $r, starts $starts"
+# spice::run with a stand-in ngspice: a run whose options name a method in STOP and that has fewer
+# than NEED pauses stops at the time that the method's entry of AT gives
+proc run_case {stop need} {
+    set bin [file join $::root build test_bin]
+    file mkdir $bin
+    set fh [open [file join $bin ngspice] w]
+    puts $fh "#!/bin/sh"
+    puts $fh "# stand-in for ngspice (tests/run.tcl): stops as told, else prints what it was given"
+    puts $fh "pauses=\$(grep -c '^stop when time' run.sp)"
+    puts $fh "for m in $stop; do"
+    puts $fh "  if grep -q \"method=\$m\" run.sp && \[ \$pauses -lt $need \]; then"
+    puts $fh "    t=4e-07; \[ \$m = gear \] && t=3e-07"
+    puts $fh "    echo \"doAnalyses: TRAN:  Timestep too small; time = \$t, timestep = 2.5e-20\"; exit 1"
+    puts $fh "  fi"
+    puts $fh "done"
+    puts $fh "i=0; while \[ \$i -lt \$pauses \]; do echo 'doAnalyses: Too many iterations without convergence'; echo 'tran simulation interrupted'; i=\$((i+1)); done"
+    puts $fh "grep -o 'method=\[a-z\]*' run.sp | sed 's/method=/used_/; s/\$/ = 1/'"
+    puts $fh "echo \"pauses = \$pauses\""
+    close $fh
+    file attributes [file join $bin ngspice] -permissions 0755
+    set path $::env(PATH)
+    set ::env(PATH) "$bin:$path"
+    set rc [catch {spice::run test_retry [corner::resolve tt] "v1 a 0 1\n.control\ntran 5n 1e-6 0 20n\n.endc" {} chip} r]
+    set ::env(PATH) $path
+    file delete -force $bin
+    return [list $rc $r]
+}
+lassign [run_case "" 0] rc r
+check retry/run_first [expr {!$rc && [dict exists $r used_trap] && [dict get $r pauses] == 0}] "a run with no stop: $rc $r"
+lassign [run_case "trap" 1] rc r
+check retry/run_second [expr {!$rc && [dict exists $r used_gear] && [file exists build/run/test_retry/retry1/run.sp]}] "a stop under trap: $rc $r"
+lassign [run_case "trap gear" 1] rc r
+check retry/run_replay [expr {!$rc && [dict exists $r used_trap] && [dict get $r pauses] == 1 &&
+    [string match "*stop when time = [expr {4e-7 - $spice::pause_lead}]\n*" [spice::slurp build/run/test_retry/retry2/run.sp]]}] \
+    "stops under both methods: $rc $r"
+lassign [run_case "trap gear" 9] rc r
+check retry/run_all [expr {$rc && [string match "*Timestep too small*4 attempts*" $r]}] "stops in every attempt were not an error: $rc $r"
 
 # ---- leaf benches at tt
 foreach b [lsort [glob benches/leaf/tb_*.sp]] {

@@ -163,20 +163,62 @@ transistor of the input inverter's size, swept slowly through Vds = 0 at ff_hot 
 the start-up decks of fs_cold and ff_hot that had stopped, but stopped the ss_cold start-up deck
 after 33 cycles (t = 12.9088 us), which gear runs through; so it was not taken either.
 
-### Status
-Open. The stops fall 0.3 ns into a falling CLK edge, where the clock generator's input inverter
-switches, or about 12 ns after a rising edge, where the comparator regenerates; about one in 200
-to 300 whole-chip cycles at ff_hot with the code held at 1.32 V and 70 C, far fewer at the other
-corners. A run that stops after its rerun leaves its rows without a figure, and CI fails. The
-next step is to find the device that gives NaN in those Newton iterations (ngspice's debug output
-is limited to ten NaN warnings, all of them used by the operating point) and to decide whether a
-change of the clock generator's input stage or a model option removes it.
+### A snapshot to resume from: tried, not faithful
+ngspice 45 saves the state of a paused transient (snsave) and loads it into a new process
+(`snload DECK FILE`, then `resume`). On the ff_hot deck (code 9, the -6 dBFS tone) a run paused at
+3.906 us was saved and resumed in a new process. The resumed run is not the run it continues: 0.1
+us after the restart x1p is 0.7703 V against 0.7865 V in the run that went on in memory, and the
+VDDA current over the next 5 cycles is 14.92 uA against 17.60 uA. The run paused and resumed in
+memory (`stop when`, `resume`) is the same as the run that never paused (17.604 uA, x1p 0.69682 V
+at 5.8 us, to the digits printed). Nor does the resumed run keep the vectors from before the
+snapshot. So snapshots are not used.
 
-A lead for the fix: ngspice 45 saves and loads the state of a stopped transient (snsave, snload).
-On the whole chip, the 100-cycle ff_hot deck that stops at 15.8206 us was run in pipe mode to
-15.603 us (stop when), saved with snsave, and loaded by a new ngspice process with `snload DECK
-FILE`; `resume` went on from 15.603 us and passed the former stop to the end at 17 us, with no
-option changed, with trtol 1, and with a maximum step of 18 ns (one run each). The restart from
-the snapshot begins a new step sequence, so the stop is not met again. A long run that saves a
-snapshot every few cycles could thus go on after a stop from the last snapshot instead of from
-its start, for the cost of those few cycles. Not built yet.
+### A shunt capacitance on every node: tried, stops
+`.option cshunt=1e-17` (10 aF from every node to ground) on the same ff_hot deck, 100 cycles, seven
+maximum steps (17-23 ns): the 17 ns run stopped after 2.5 cycles (0.3 ns into a falling edge,
+node vcm). Not taken.
+
+### Trapezoidal against gear, counted
+The same 100-cycle decks with method=trap (reltol 1e-4, trtol 7), seven maximum steps 17-23 ns
+each, 2026-12-24:
+
+| corner (code, held at the corner's supply and temperature) | runs that stopped |
+|---|---|
+| ff_hot (code 9) | 0 of 7 (with the 6 counted above: 0 of 13) |
+| fs_cold (code 20) | 0 of 3 |
+| ss_cold (code 25) | 2 of 4, after 55 and 66 cycles (18 ns after a rising edge; 8 ns after a falling one) |
+
+Gear stopped 3 of 6 at ff_hot, and had not stopped at ss_cold in the CI runs. So each method
+stops where the other runs: trapezoidal at ss_cold, gear at ff_hot. The two agree: at tt, code
+16, 25 cycles of the tone, trapezoidal against gear gives the VDDA current over the last 15
+cycles 14.5328 against 14.5334 uA, x1 at two instants -0.17101 against -0.17049 V and 0.09838
+against 0.09861 V, x2 -0.23274 against -0.23247 V and 0.16101 against 0.16192 V, and the x1 peak
+0.53283 against 0.53336 V; trapezoidal took 90 s against 131 s.
+
+### The mod run at ff_hot, trapezoidal
+`tclsh tcl/mod.tcl ff_hot` (code 9 from its trim) stopped under trapezoidal after 127 cycles (t =
+49.6219 us, 12 ns after a rising edge), and the mod run at ss_cold at 21.5025 us, exactly where
+the stand-alone ss_cold deck with the same maximum step had stopped: a stop is fixed by the deck.
+So neither method alone carries every corner's 293 cycles.
+
+### A pause before the stop
+The fs_cold deck that gear stops at 4.02804e-07 s (code 4, 1.32 V, 0 C, the held grid's run of
+the recorded CI) runs through when the same deck pauses (`stop when time = T`, then `resume`) at
+3.98e-07, 4.00e-07 or 4.02e-07 s: the pause puts a time point there, and the steps after it are
+another sequence. Before the pause the run is the same run (a pause at a clock edge, where a time
+point lies anyway, changes nothing: the VDDA current over cycles 10-15 to all printed digits).
+
+### Fix
+Every whole-chip transient (mod, the trims and the held grid, start-up, the cycle cost) runs as a
+ladder of attempts (spice::next_attempt in tcl/spice.tcl), each from its start: trapezoidal; if it
+stops, gear; if that stops too, the attempt that went farthest once more with a pause 2 ns before
+its stop; then once more with a pause before each stop it met (4 ns before the new one). A stop in
+the fourth attempt fails the run. A replay is the same run up to its pause, so it meets no new
+stop before it. Trapezoidal goes first since it costs 30 % less a cycle. The trims replay their
+search, which makes the same choices up to the pause. The start-up bench became a command bench
+(tcl/run_deck.tcl on benches/startup.sp) so that it runs the same ladder; signoff runs a deck
+only once. The failed attempts' cycles count in CI's cycle count. The tests retry/* run the
+ladder on a stand-in simulator that stops as told; on the fs_cold deck above, gear stops, and its
+replay with the pause passes (batch run and continuing run alike).
+
+The cause of the stops in the kit's models is not found; the ladder makes a run survive them.
