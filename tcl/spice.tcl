@@ -43,6 +43,17 @@ namespace eval spice {
         ".option method=gear reltol=1e-4"]
     variable chip_replays 2
     variable pause_lead 2e-9
+    # Under signoff a run is one attempt: signoff voids a bench run in which ngspice reported an
+    # error, so a second attempt would give no figure either. The runs below start with gear,
+    # since trapezoidal stops them (a stop is fixed by the deck, so it recurs in every CI run of
+    # the same circuit): {run name pattern, corner} of each, with the sign-off run that showed it.
+    #   trim sessions at fs_cold: the trim at 1.2 V and 27 C stopped at 14.4674 us (CI run of
+    #     2026-12-24 on commit 3f0e0c5, amp and mod benches); gear ran them in the CI run of
+    #     2026-12-24 on commit efb367e (trim bench, amp and mod at fs_cold, the held grid)
+    #   startup at ss_cold: stopped at 12.9088 us (both runs named); gear ran it (efb367e)
+    # Gear in turn stopped the mod run at ff_hot and the start-up at fs_cold (efb367e), which
+    # trapezoidal ran (3f0e0c5).
+    variable gear_first {{trim_* fs_cold} {startup ss_cold}}
 }
 
 proc spice::under_signoff {} {
@@ -118,7 +129,8 @@ proc spice::run {name c body {may_fail {}} {kind precise} {history {}}} {
     variable opts
     set pauses {}
     if {$kind eq "chip"} {
-        lassign [spice::next_attempt $history] options pauses
+        set base [regsub {/retry[0-9]+$} $name {}]
+        lassign [spice::next_attempt $history $base $c] options pauses
         set run_body [spice::with_pauses $body $pauses]
     } else {
         set options [dict get $opts $kind]
@@ -148,14 +160,13 @@ proc spice::run {name c body {may_fail {}} {kind precise} {history {}}} {
     set log [spice::slurp [file join $dir run.log]]
     if {$kind eq "chip" && [spice::timestep_stop $log]} {
         lappend history [list $options $pauses [spice::stop_time $log]]
-        set next [spice::next_attempt $history]
+        set next [spice::next_attempt $history $base $c]
         if {$next eq ""} {
             error "spice: ngspice stopped the run with 'Timestep too small' in each of its\
-                   [llength $history] attempts; the last in $dir/run.log"
+                   [llength $history] attempts (one under signoff); the last in $dir/run.log"
         }
         puts "spice: $name stopped with 'Timestep too small' at [spice::stop_time $log] s (see\
               $dir/run.log); run again from its start: [spice::attempt_text $next]"
-        set base [regsub {/retry[0-9]+$} $name {}]
         return [spice::run $base/retry[llength $history] $c $body $may_fail $kind $history]
     }
     if {$status} {
@@ -182,13 +193,29 @@ proc spice::stop_time {text} {
     return $t
 }
 
-# The next attempt of a whole-chip transient after the attempts in history ({options pauses
-# stop_time} each): {options pauses}, or "" when none is left.
-proc spice::next_attempt {history} {
-    variable chip_methods; variable chip_replays; variable pause_lead
+# The methods of a whole-chip run named NAME (its first folder) at corner dict C, in the order
+# it tries them.
+proc spice::methods_for {name c} {
+    variable chip_methods; variable gear_first
+    set first [lindex [split $name /] 0]
+    set cname [expr {[dict exists $c name] ? [dict get $c name] : ""}]
+    foreach g $gear_first {
+        if {[string match [lindex $g 0] $first] && [lindex $g 1] eq $cname} {
+            return [lreverse $chip_methods]
+        }
+    }
+    return $chip_methods
+}
+
+# The next attempt of a whole-chip transient named NAME at corner C after the attempts in history
+# ({options pauses stop_time} each): {options pauses}, or "" when none is left.
+proc spice::next_attempt {history {name ""} {c {}}} {
+    variable chip_replays; variable pause_lead
+    set methods [spice::methods_for $name $c]
     set n [llength $history]
-    set m [llength $chip_methods]
-    if {$n < $m} { return [list [lindex $chip_methods $n] {}] }
+    if {$n && [spice::under_signoff]} { return "" }
+    set m [llength $methods]
+    if {$n < $m} { return [list [lindex $methods $n] {}] }
     set k [expr {$n - $m + 1}]
     if {$k > $chip_replays} { return "" }
     lassign [lindex [lsort -real -index 2 $history] end] options pauses tstop
@@ -262,7 +289,7 @@ proc spice::session {name c body {kind chip} {attempt {}}} {
     puts $fh [spice::header $c]
     set pauses {}
     if {$kind eq "chip"} {
-        if {$attempt eq ""} { set attempt [spice::next_attempt {}] }
+        if {$attempt eq ""} { set attempt [spice::next_attempt {} $name $c] }
         lassign $attempt options pauses
         puts $fh $options
     } else {

@@ -118,7 +118,7 @@ proc trim::search {c {tag t}} {
 proc trim::once {c code tag proc} {
     set history {}
     while {1} {
-        set attempt [spice::next_attempt $history]
+        set attempt [spice::next_attempt $history trim_$tag $c]
         set h ""
         if {![catch {set h [trim::start $c $code $tag $attempt [llength $history]]; $proc $h} r]} {
             trim::done $h
@@ -128,10 +128,10 @@ proc trim::once {c code tag proc} {
         if {$h ne ""} { catch {trim::done $h} }
         if {![spice::timestep_stop $why]} { error $why }
         lappend history [list {*}$attempt [spice::stop_time $why]]
-        set next [spice::next_attempt $history]
+        set next [spice::next_attempt $history trim_$tag $c]
         if {$next eq ""} {
             error "trim: ngspice stopped the run with 'Timestep too small' in each of its\
-                   [llength $history] attempts: $why"
+                   [llength $history] attempts (one under signoff): $why"
         }
         puts "trim: $why; run again from RST: [spice::attempt_text $next]"
     }

@@ -165,6 +165,16 @@ check retry/second_pause [expr {[lindex $a 1] eq [list 3.98e-7 [expr {6e-7 - 2 *
     "the second replay does not pause before both stops: $a"
 check retry/last [expr {[spice::next_attempt [lrepeat [expr {2 + $spice::chip_replays}] [list $trap {} 1e-7]]] eq ""}] \
     "an attempt was left after every attempt stopped"
+set fs [corner::resolve fs_cold]
+check retry/gear_first [expr {[lindex [spice::next_attempt {} trim_mod $fs] 0] eq $gear &&
+    [lindex [spice::next_attempt {} startup [corner::resolve ss_cold]] 0] eq $gear &&
+    [lindex [spice::next_attempt {} mod $fs] 0] eq $trap &&
+    [lindex [spice::next_attempt {} trim_mod [corner::resolve tt]] 0] eq $trap}] \
+    "the runs listed in gear_first do not start with gear, or others do"
+set ::env(SIGNOFF_HEADER) /nonexistent
+check retry/signoff_once [expr {[spice::next_attempt [list [list $trap {} 4e-7]]] eq ""}] \
+    "under signoff a run had a second attempt"
+unset ::env(SIGNOFF_HEADER)
 set b [spice::with_pauses "save v(a)\ntran 5n 1e-6 0 20n\nmeas tran x avg v(a)" {1e-7 2e-7}]
 check retry/with_pauses [expr {$b eq "save v(a)\nstop when time = 1e-7\nstop when time = 2e-7\ntran 5n 1e-6 0 20n\nresume\nresume\nmeas tran x avg v(a)"}] \
     "got: $b"

@@ -10,10 +10,10 @@ the amplifiers' replica inverters, so the held current follows a resistor and no
 The whole modulator runs on transistors at every corner, with a bench behind every transistor row
 of the specification; amp1 is drawn (layout/, Magic with the kit's generators) and every bench
 simulates its extraction. Not built yet: the real-number model and its agreement run, the control
-logic and its flow, and the review's repairs listed in signoff/pending. Whole-chip transients
-still stop now and then in ngspice with 'Timestep too small' at a clock edge (about once in 200 to
-300 cycles at ff_hot with the code held at 1.32 V and 70 C, mod deck with amp1 extracted); a run
-whose rerun stops too leaves its rows without a figure and fails CI (notes/sim-whole-chip.md).
+logic and its flow, and the review's repairs listed in signoff/pending. ngspice stops a
+whole-chip transient now and then with 'Timestep too small' at a clock edge; such a run is run
+again from its start with the other integration method, and then replayed with a pause just before
+the stop, which passes it (notes/sim-whole-chip.md).
 
 ## Block diagram
 
