@@ -19,15 +19,19 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - high
      - Amplifier sized for it; the project's row int1_residual (at most 0.1 %). The drawn amp1 raised
        it past the row twice (D1, D2); the layout was mended.
-     - amp bench, int1_residual, on the extracted amp1
+     - amp bench, int1_residual, on the extracted amp1: 0.0929 % worst, at ss_cold (CI of
+       2026-12-24, commit ce69b5e)
    * - R2: the held-code current collapses at 1.08 V and 0 C
      - high
      - Tail array and bias sized for it; the held grid (1.08/1.32 V, 0/70 C) once a corner.
-     - mod bench, held_current_low and held_current_high
+     - mod bench, held_current_low and held_current_high: 0.832 and 1.228 of the trimmed current,
+       both at ss_cold (CI, ce69b5e)
    * - R3: the trim range cannot reach the slow and fast corners
      - high
      - 5-bit binary tail array over a base; saturation is an error of the search.
-     - trim bench, 4 mismatch samples a corner: trim_range, trim_step, trim_current
+     - trim bench, 4 mismatch samples a corner: trim_range, trim_step, trim_current; none
+       saturated, steps 1.98-2.84 %, errors at most 1.27 %; codes 16, 25, 9, 17, 15 at tt, ss_cold,
+       ff_hot, sf_hot, fs_cold (CI, ce69b5e)
    * - R4: no bench can find an operating point with a switched-capacitor CMFB
      - medium
      - Operating points read from clocked transients at the end of PH2; .ac and .noise with the floating
@@ -35,14 +39,17 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - amp, stab, noise and startup benches print the operating point
    * - R5: the integrators' peaks exceed the amplifiers' planned swing
      - high
-     - Open: x1 on amp1's 6 dB-loss swing at tt and past it at ss_cold; amp2's swing unmeasured.
-       Listed (swing_margin, amp2_swing).
+     - Open: x1 past amp1's 6 dB-loss swing at four corners (1.157 against 1.06 Vpp at tt, 1.097
+       against 0.99 at ss_cold, 1.118 against 0.90 at sf_hot, 1.066 against 0.96 at fs_cold; inside
+       only at ff_hot, 1.086 against 1.10; CI of 2026-12-24, commit ce69b5e); amp2's swing
+       unmeasured. Listed (swing_margin, amp2_swing).
      - mod bench (x1_pk_vpp, x2_pk_vpp) against the amp bench (amp1_swing_vpp)
    * - R6: the CI time does not close
      - high
      - Trim as one continuing run, single-device switches, whole-chip options at ngspice's default
-       abstol and vntol: 121 to 73.9 minutes (CI of 2026-12-24, which failed on two stops, D4).
-       The issue's 50 minutes is not reached (doc/ci_budget.md).
+       abstol and vntol, trapezoidal where it runs: 121 to 67.7 minutes, SIGNOFF OPEN (CI of
+       2026-12-24, commit ce69b5e; 3.51 s a whole-chip cycle at tt). The issue's 50 minutes is not
+       reached (doc/ci_budget.md).
      - .ci/run prints chip cycles by bench, cycle_cost_s and ci_wall_time_min
    * - S1: swing set by the thresholds, so both integrators clip at ff_hot
      - high
@@ -122,13 +129,12 @@ notes named here; a bench named here runs in CI at every corner of its row unles
    * - D4: whole-chip runs stop with 'Timestep too small' at clock edges (mod at ff_hot and its
        rerun; start-up deck at fs_cold, then at ff_hot; CI of 2026-12-24)
      - high
-     - The cause in the kit's models is not found. Gear stops at ff_hot (3 of 6 100-cycle runs),
-       trapezoidal at ss_cold (2 of 4), neither stops where the other does; a snapshot resumed in a
-       new process does not continue the run (0.016 V off on x1 at once), a shunt capacitance on
-       every node stops too; a pause just before a stop passes it. Every whole-chip transient now
-       runs trapezoidal, then gear from its start if it stops, then the farther one again with a
-       pause before each of its stops (twice at most); the start-up bench is a command bench so
-       that it does the same.
+     - Open at the cause (the kit's models; not found). A stop is fixed by the deck. Gear stops at
+       ff_hot (3 of 6 100-cycle runs), trapezoidal at ss_cold (2 of 4); a snapshot resumed in a new
+       process does not continue the run, a shunt capacitance stops too, a pause just before a stop
+       passes it. Outside signoff a stopped run reruns (other method, then replays with a pause);
+       under signoff, which voids a run with an ngspice error, each run is one attempt,
+       trapezoidal except the runs that it is recorded to stop, which start with gear.
      - every chip bench at every corner in CI; tests retry/* (a stand-in simulator that stops)
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)

@@ -221,4 +221,21 @@ only once. The failed attempts' cycles count in CI's cycle count. The tests retr
 ladder on a stand-in simulator that stops as told; on the fs_cold deck above, gear stops, and its
 replay with the pause passes (batch run and continuing run alike).
 
-The cause of the stops in the kit's models is not found; the ladder makes a run survive them.
+### Under signoff: one attempt
+The CI run of 2026-12-24 on commit 3f0e0c5 (trapezoidal first, the ladder behind it) ran every
+mod run's 293 cycles at all five corners under trapezoidal without a stop, and three runs stopped
+under trapezoidal and passed as gear: the trim at fs_cold (1.2 V, 27 C, code 16 at 14.4674 us) in
+the amp and the mod bench, and the start-up at ss_cold (12.9088 us, the time at which it had
+stopped before). signoff still gave those runs no value, since their output reported the stop:
+signoff voids a bench run in which ngspice reported an error. So under signoff a whole-chip run is
+one attempt, and a stop fails its rows; the ladder serves the make targets. Since a stop is fixed
+by the deck, the runs that trapezoidal is recorded to stop start with gear, which ran those same
+decks in the CI run on commit efb367e (spice::gear_first): trim sessions at fs_cold, and the
+start-up at ss_cold. Gear in turn stopped the mod run at ff_hot and the start-up at fs_cold in that
+run, which trapezoidal ran on 3f0e0c5. This holds for these decks only: a change to a circuit or a
+bench draws the stops anew, and a new stop shows as a failed row in CI, with its time in the log.
+
+### Status
+Open. The cause of the stops in the kit's models is not found. Under signoff each run is one
+attempt with the method that its recorded runs passed with; outside signoff the ladder makes a
+run survive them.
