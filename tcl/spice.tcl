@@ -159,14 +159,7 @@ proc spice::run {name c body {may_fail {}} {kind precise} {history {}}} {
     cd $cwd
     set log [spice::slurp [file join $dir run.log]]
     if {$kind eq "chip" && [spice::timestep_stop $log]} {
-        lappend history [list $options $pauses [spice::stop_time $log]]
-        set next [spice::next_attempt $history $base $c]
-        if {$next eq ""} {
-            error "spice: ngspice stopped the run with 'Timestep too small' in each of its\
-                   [llength $history] attempts (one under signoff); the last in $dir/run.log"
-        }
-        puts "spice: $name stopped with 'Timestep too small' at [spice::stop_time $log] s (see\
-              $dir/run.log); run again from its start: [spice::attempt_text $next]"
+        spice::after_stop history [list $options $pauses] $log $base $c "$dir/run.log"
         return [spice::run $base/retry[llength $history] $c $body $may_fail $kind $history]
     }
     if {$status} {
@@ -221,6 +214,22 @@ proc spice::next_attempt {history {name ""} {c {}}} {
     lassign [lindex [lsort -real -index 2 $history] end] options pauses tstop
     lappend pauses [expr {$tstop - $k * $pause_lead}]
     return [list $options [lsort -real -unique $pauses]]
+}
+
+# After a stop of a whole-chip run named NAME at corner C in the attempt {options pauses}, with
+# TEXT the report of the stop and WHERE its log: the attempt goes on the history (a variable of the
+# caller), and the next attempt is announced; with none left, the run fails.
+proc spice::after_stop {history_var attempt text name c where} {
+    upvar $history_var history
+    set t [spice::stop_time $text]
+    lappend history [list {*}$attempt $t]
+    set next [spice::next_attempt $history $name $c]
+    if {$next eq ""} {
+        error "spice: ngspice stopped $name with 'Timestep too small' in each of its\
+               [llength $history] attempts (one under signoff); the last at $t s, in $where"
+    }
+    puts "spice: $name stopped with 'Timestep too small' at $t s (see $where); run again from\
+          its start: [spice::attempt_text $next]"
 }
 
 # An attempt in words, for the log.

@@ -127,13 +127,10 @@ proc trim::once {c code tag proc} {
         set why $r
         if {$h ne ""} { catch {trim::done $h} }
         if {![spice::timestep_stop $why]} { error $why }
-        lappend history [list {*}$attempt [spice::stop_time $why]]
-        set next [spice::next_attempt $history trim_$tag $c]
-        if {$next eq ""} {
-            error "trim: ngspice stopped the run with 'Timestep too small' in each of its\
-                   [llength $history] attempts (one under signoff): $why"
-        }
-        puts "trim: $why; run again from RST: [spice::attempt_text $next]"
+        # the session's folder, from spice::abort's message
+        set where $why
+        if {[regexp { in (\S+); see run\.log} $why -> d]} { set where $d/run.log }
+        spice::after_stop history $attempt $why trim_$tag $c $where
     }
 }
 
