@@ -71,11 +71,13 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - none yet beyond R5's
    * - C3: noise margin 4 %
      - medium
-     - Open; the total to 20 uV comes with C9; listed (noise_refresh).
+     - Open; the total to 20 uV comes with C9; the noise row is listed.
      - noise bench, vin_uvrms
    * - C4: the level-shift refresh leaves a memory
      - medium
-     - Open: printed, not cut, not yet in a model; listed (level_shift_memory).
+     - Open: printed, not cut, not yet in a model; listed (level_shift_memory). The refresh in PH2
+       with a 12 x 12 um capacitor cuts it from 2.85 to 0.50 mV at tt (schematic), but misses
+       int1_residual at ff_hot (notes, the level-shift refresh).
      - amp bench, e_step_part_mv
    * - C5: a production trim dies in ngspice (ss_cold, sample 2)
      - high
@@ -100,8 +102,13 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - as R6
    * - C9: the level-shift refresh noise is not counted
      - high
-     - Open; listed (noise_refresh): the noise row's pass leaves this term out.
-     - none yet
+     - Counted: refresh1_uv and refresh2_uv in vin_uvrms, 38.1 uV at tt, 70 C; the noise row is listed.
+       Two fixes tried on the schematic: a larger refresh capacitor in PH1 (int1_residual 0.257 % at
+       ss_cold), the refresh in PH2 with a 12 x 12 um capacitor (24.2 uV, but int1_residual 0.108 %
+       at ff_hot: a shift of x1 in PH1 that comes with the output common mode's kick, present in the
+       design too). Neither is taken.
+     - noise bench (vin_uvrms, refresh_uv); amp::residual at the five corners (notes, the
+       level-shift refresh)
    * - C10: the trim holds the supply, not the amplifiers
      - medium
      - Open; listed (amp_tail_trim).

@@ -87,3 +87,12 @@ run, about 500 core-minutes at today's packing, for today's benches and the addi
   gain tables, residue and swings (one bench printing the figures of both);
 - the trim search's windows shortened where its settling test allows, since half of today's chip
   cycles are trims.
+
+## Levers measured and not taken (2026-12-24, schematic, outside CI)
+
+| lever | measured | why not taken |
+|---|---|---|
+| amp staircase (155 open-loop cycles, tt, code 16) with trapezoidal integration instead of gear and ngspice's default abstol, vntol and gmin | 606 s against 777 s (22 % less); amp1_gain_db 45.278 against 45.268, swing 1.21 Vpp both, e_step_part_mv 2.852 against 2.851; a 20 ns maximum step instead of 10 ns changes neither time nor figures | gear has run every open-loop deck in CI, trapezoidal has not; under signoff a stop fails its rows, so the saving (about 3 minutes an amp run) waits for a run of every corner's open-loop decks |
+| amp staircase with 48 mV steps (legs of 20, 40, 40 cycles: 105 instead of 155) | amp1_gain_db 42.90 at tt against 45.27 with 32 mV steps, swing 1.26 against 1.21 Vpp | the level-shift memory makes the static curve depend on the step rate, so the figure changes with the bench, not with the amplifier |
+| trim trials decided by their first 4-cycle window when it lies far from the target | after a code step the current relaxed by up to 3.8 % (ss_cold, code 24: 13.78, 14.13, 14.20, 14.24, 14.26 uA in successive windows), 1.2 % at ff_hot and tt | a safe threshold (about 8 %) spares one trial in five, about 13 % of a search |
+| clock generator with two of its four long-L gap inverters a phase (the other two at L = 2.1-2.3 um) | 3.65 s a whole-chip cycle against 4.17-4.37 s (tt, same machine, back to back) | tb_clkgen's non-overlap at ff_hot falls to 2.92-2.96 ns (at least 3 ns by the architecture); a gap set by fewer stages needs the block redrawn, as in the notes on the clock generator |

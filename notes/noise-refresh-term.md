@@ -36,3 +36,40 @@ The refresh acts in PH1, while int1 holds: the larger it is, the more of the gat
 (the output step through Cgd) it corrects within one PH1, and x1 moves with it. The noise and the
 residue pull Cr opposite ways while the refresh lands in the holding phase; a fix needs the refresh
 moved or the gate's disturbance cut (C4), not the capacitor alone. Not adopted.
+
+## The refresh moved to PH2, tried on the schematic (second attempt)
+The refresh capacitors of both amplifiers connect across the level-shift capacitor in PH2 and take
+VICM and vpg in PH1 (the PH1 and PH2 gates of the eight refresh switches of each amplifier
+exchanged), so that the gate's correction lands in the integrating phase and not in PH1, where int1
+holds. Scratch netlists, 2026-12-24, schematic, the corners' trim codes (tt 16, ss_cold 25, ff_hot
+9, sf_hot 17, fs_cold 20):
+
+| Cr (both amplifiers) | vin_uvrms (tt, 70 C) | refresh_uv | int1_residual_pct tt / ss_cold / ff_hot / sf_hot / fs_cold |
+|---|---|---|---|
+| 4 x 4 um, PH1 (the design) | 38.05 | 31.28 | - / 0.065 / 0.057 / 0.051 / 0.009 |
+| 4 x 4 um, PH2 | | | - / 0.026 / 0.102 / - / - |
+| 12 x 12 um, PH2 | 24.22 | 10.81 | 0.053 / 0.058 / 0.108 / 0.007 / 0.049 |
+| 16 x 16 um, PH2 | 23.17 | 8.12 | - / 0.166 / - / - / - |
+| 11 x 11 um, PH2, amp1 only | | | 0.052 / 0.033 / 0.106 / - / - |
+| 12 x 12 um, PH2, amp1's Cls 20 x 20 um | | | 0.054 / 0.022 / 0.113 / - / - |
+| 12 x 12 um, PH2, the CMFB's refresh in PH2 too | | | 0.056 / 0.062 / 0.120 / 0.006 / - |
+
+With Cr 12 x 12 um in PH2 the amp bench at tt (code 16) gave amp1_gain_db 50.48 (45.27 with the
+design's refresh, same netlists otherwise), amp1_swing_vpp 1.26 (1.21), e_step_part_mv 0.50
+(2.85: the memory of C4 cut by six), phase margins 88.3 / 107.3 / 90.1 / 97.2 deg. So the noise row
+(24.2 uV against 25) and the memory are met by this change, and int1_residual is missed at ff_hot
+(0.108 % against 0.1) whatever the size of Cr: 4 x 4 um in PH2 gives 0.102 % there.
+
+What moves x1 in PH1 at ff_hot (x1 at 190 ns into PH1 against the end of PH2, code 9): with the
+design's refresh -0.167 mV after the 0.29 V step and -0.340 mV after a 0.098 V step; with Cr 12 x 12
+um in PH2 -0.316 and -0.401 mV. So the shift is mostly a constant (about -0.43 mV, extrapolated to no
+step) with a part that grows with the step, and the design's refresh in PH1 gives a part of the
+opposite sign that cancels some of the constant at the 1.5 FS step; in PH2 that part is smaller.
+In the same 190 ns the PMOS source node drops 3.9-4.8 mV and the CMFB node rises 0.5-0.7 mV in both
+designs. An ideal copy of VICM for the refresh, or ideal switches for the refresh switches, change
+none of these figures by more than 0.02 mV. The shift comes with the output common mode's kick in
+PH1 (int2's sampling), not with the refresh.
+
+Not adopted: it would trade the noise row for the residue row. Next: find the common-mode kick's
+path into x1 at ff_hot (int2's sampling switches against amp1's common-mode loop), then take the
+PH2 refresh with it.
