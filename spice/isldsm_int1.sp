@@ -12,7 +12,12 @@
 * Switches (tb_tg, Ron x C <= 4 ns with the 1 kOhm source on Cs1 at ss_cold): the inputs anywhere in
 * the range, two isldsm_tg in parallel (repeated instances: ngspice can drop an m= on a subcircuit);
 * the top plates and summing nodes at VICM (0.31-0.40 V) and VREFN, a single NMOS (isldsm_swn);
-* VREFP, a single PMOS (isldsm_swp); one unit each is enough at the references.
+* VREFP, three PMOS units (isldsm_swp, repeated instances) in parallel, so that the two reference
+* paths have the same on-resistance (one NMOS at VREFN 180-340 Ohm, one PMOS at VREFP 2.3-3.8 times
+* that over the corners; three PMOS 158-367 Ohm). When PH2 opens the top-plate switch, its channel
+* charge splits between the summing node and Cs1, whose bottom plate still sits on its reference
+* through that path: with one PMOS unit the split differed by side, and a charge of about 0.8 fC
+* differential, signed by BIT, moved x1 by -0.43 mV in PH1 at ff_hot (notes/noise-refresh-term.md).
 * Wire loads are estimates (a few fF a node), marked CW.
 .subckt isldsm_int1 INP INN X1P X1N VCM VREFP VREFN IBIAS PH1 PH1B PH1D PH1DB PH2 PH2B
 + PH2D PH2DB EA EAB EB EBB RST CODE0 CODE1 CODE2 CODE3 CODE4 VDDA VDDD VSS
@@ -20,6 +25,8 @@
 XSIPA INP   bp_p PH1D PH1DB VDDD VSS isldsm_tg
 XSIPB INP   bp_p PH1D PH1DB VDDD VSS isldsm_tg
 XSRPA VREFP bp_p EAB  VDDD isldsm_swp
+XSRPC VREFP bp_p EAB  VDDD isldsm_swp
+XSRPD VREFP bp_p EAB  VDDD isldsm_swp
 XSRPB VREFN bp_p EB   VSS  isldsm_swn
 XCSP  bp_p tp_p cap_cmim w=9e-6 l=9e-6 m=6
 XSTP1 tp_p vicm PH1 VSS isldsm_swn
@@ -32,6 +39,8 @@ XSINA INN   bp_n PH1D PH1DB VDDD VSS isldsm_tg
 XSINB INN   bp_n PH1D PH1DB VDDD VSS isldsm_tg
 XSRNA VREFN bp_n EA   VSS  isldsm_swn
 XSRNB VREFP bp_n EBB  VDDD isldsm_swp
+XSRNC VREFP bp_n EBB  VDDD isldsm_swp
+XSRND VREFP bp_n EBB  VDDD isldsm_swp
 XCSN  bp_n tp_n cap_cmim w=9e-6 l=9e-6 m=6
 XSTN1 tp_n vicm PH1 VSS isldsm_swn
 XSTN2 tp_n sp_n PH2 VSS isldsm_swn

@@ -73,3 +73,67 @@ PH1 (int2's sampling), not with the refresh.
 Not adopted: it would trade the noise row for the residue row. Next: find the common-mode kick's
 path into x1 at ff_hot (int2's sampling switches against amp1's common-mode loop), then take the
 PH2 refresh with it.
+
+## The PH1 shift of x1: the reference switches (third attempt, adopted)
+
+### Failure
+With the refresh in PH2 and Cr 12 x 12 um, int1_residual was 0.108 % at ff_hot (code 9) against
+0.1, and no change in amp1's refresh moved it.
+
+### What was run
+Scratch copies of the PH2 / 12 x 12 um netlists, schematic, the residue bench's deck (chip::openloop,
+RST for 5 cycles), x1 at 190 ns into PH1 minus x1 at the end of PH2 (the figure of amp::residual),
+ff_hot, code 9 unless named. With u = -0.5 V and BIT = 0 (v = -0.5) the step is 0, so what is left
+is the part that does not grow with the step:
+
+| case | x1 shift in PH1, mV |
+|---|---|
+| u = +0.25 (the bench's 1.5 FS step, 0.294 V) | -0.316 |
+| u = -0.5 (no step) | -0.434 |
+| u = -0.5, int2 cut off from x1 (its inputs on fixed sources: scratch only) | -0.438 |
+| u = +0.5, BIT = 1 (no step) | +0.434 |
+| u = -0.5, int1's two top-plate-to-summing-node switches ideal (scratch only) | -0.032 |
+| u = -0.5, int1's four reference switches ideal, 300 Ohm each (scratch only) | +0.010 |
+
+The waveform of the no-step case: when PH2 falls (the top-plate switches open, 395 ns into the
+cycle), the summing nodes' difference jumps by +1.87 mV and x1 by +1.7 mV; x1 then settles to
+-0.43 mV within 30 ns, and PH2D's fall, PH1, PH1D and int2's sampling of x1 (a 40 to 100 mV kick
+that settles out) leave that value alone. The part with no step, by corner: tt -0.210, ss_cold
+-0.024, ff_hot -0.434, sf_hot -0.075, fs_cold -0.194 mV; the whole shift at the 1.5 FS step:
+-0.155, -0.171, -0.316, +0.021, -0.143 mV (so the part that grows with the step is +0.055, -0.147,
++0.118, +0.096, +0.051 mV).
+
+### Cause
+Not int2's common-mode kick and not the refresh: the channel charge of int1's top-plate switch
+(isldsm_swn, 6 um) when PH2 opens it. It splits between the summing node and Cs1, whose bottom
+plate still sits on its reference (PH2D falls 2.7 ns later). With BIT = 0 the P side's bottom
+plate is on VREFN through an NMOS (180-340 Ohm over the corners) and the N side's on VREFP through
+one PMOS (475-1100 Ohm, 2.3 to 3.8 times the NMOS), so the two sides keep different shares: about
+0.8 fC differential on the summing nodes, held through PH1, x1 -0.43 mV at ff_hot, with the sign of
+BIT. It is present with the refresh in either phase; the design's PH1 refresh only gave a
+step-proportional part of the other sign that hid more of it. In the loop it is a change of the
+DAC's two levels, which a 1-bit DAC takes as gain; the residue row counts it.
+
+### Fix
+isldsm_int1: VREFP's switch is three isldsm_swp instances in parallel on each side (XSRPA/C/D,
+XSRNB/C/D), so that the two reference paths have the same on-resistance: 228, 367, 158, 227, 311
+Ohm at tt, ss_cold, ff_hot, sf_hot, fs_cold against 225, 340, 180, 301, 247 for the NMOS at VREFN
+(DC, 1 mV across each switch). amp1 and amp2 (schematics): the level-shift refresh in PH2 (the PH1
+and PH2, PH1B and PH2B gates of the eight refresh switches of each amplifier exchanged) and Cr 12 x
+12 um, as in the second attempt.
+
+### Figures (schematic, 2026-12-24)
+- int1_residual_pct (amp::residual, the corners' codes): tt 0.0218, ss_cold 0.0435, ff_hot 0.0574,
+  sf_hot 0.0461, fs_cold 0.0099 (shifts +0.064, -0.129, +0.169, +0.136, +0.029 mV). The part with no
+  step at ff_hot is +0.055 mV instead of -0.434; what is left is the part that grows with the step.
+- `tclsh tcl/noise.tcl tt 16`: vin_uvrms 24.20, refresh_uv 10.81 (refresh1 10.74, refresh2 1.24),
+  kTC_int1 14.17, amp1_inband 13.22.
+- `tclsh tcl/amp.tcl tt 16`: amp1_gain_db 50.48, amp1_swing_vpp 1.27, e_step_part_mv 0.50, phase
+  margins amp1 dm 87.89, amp1 cm 107.15, amp2 dm 90.23, amp2 cm 97.21 deg (stab::margins of the
+  design with the PH1 refresh, same code: 89.14, 114.44, 91.50, 102.34; of the PH2 refresh with
+  one VREFP unit: 88.29, 107.26, 90.11, 97.21). The common-mode margins fall with the PH2 refresh,
+  the differential margin of amp1 by 0.4 deg more with the lower-resistance VREFP path (less of its
+  series resistance's lead at the 11.6 MHz crossover).
+
+The drawn amp1 does not carry this yet: CLRP/CLRN 12 x 12 um and the refresh switches' gates
+exchanged, so signoff's extracted amp1 still has the PH1 refresh.

@@ -34,3 +34,6 @@ on Cs2d conducts in weak inversion while the whole PH1 family switches. A rerun 
 for 12 cycles (scratch) with only those two switches back to isldsm_tg ran through; with them as
 NMOS it stopped again at 3.13 us. **Fix.** Cs2d's VCM switches are isldsm_tg; a single device only
 where it is in strong inversion at every corner (VICM, VREFN, VREFP).
+
+**Later.** isldsm_int1's VREFP switch is three isldsm_swp instances on each side, to match the
+NMOS at VREFN in on-resistance (notes/noise-refresh-term.md, the reference switches): 46 switch MOS.
