@@ -233,14 +233,15 @@ proc replicas {y} {
 }
 
 # mim capacitors, P side mirrored to N side about the centre line, tops aligned:
-# name, top plate, bottom plate, side (um), x. The refresh capacitor (clr) sits 2.75 um from the
-# CMFB's switched capacitor (cr), not 1.75: the plates that the CMFB swings each phase coupled
-# 0.4-0.7 fF into the refresh plates, which moved the summing node in PH1 and took int1's residue
-# at ss_cold from 0.065 % (schematic) to 0.105 % (see the note on the summing-node coupling)
+# name, top plate, bottom plate, side (um), x. The refresh capacitor (clr, 12 um since its refresh
+# moved to PH2) sits 2.75 um from the CMFB's switched capacitor (cr), not 1.75: the plates that the
+# CMFB swings each phase coupled 0.4-0.7 fF into the refresh plates, which moved the summing node
+# and took int1's residue at ss_cold from 0.065 % (schematic) to 0.105 % (see the note on the
+# summing-node coupling). The level-shift pair moved 7.5 um inward to make room for it.
 set capacitors {
-    clsp INP gpp 15 -21    clsn INN gpn 15 21
-    ccp OUTP vcmfb 10 -37  ccn OUTN vcmfb 10 37
-    clrp lrap lrbp 4 -45.5   clrn lran lrbn 4 45.5
+    clsp INP gpp 15 -13.5    clsn INN gpn 15 13.5
+    ccp OUTP vcmfb 10 -27.5  ccn OUTN vcmfb 10 27.5
+    clrp lrap lrbp 12 -40   clrn lran lrbn 12 40
     crp crap crbp 4.5 -53  crn cran crbn 4.5 53
 }
 proc caps {top} {
@@ -256,10 +257,10 @@ proc caps {top} {
 set switches {
     cmp2 -40 {vbp vcmfb crbp vbp} {RST PH1 PH2}
     cmp1 -36 {OUTP crap VCM} {PH1 PH2}
-    lsp2 -24 {vpg gpp lrbp vpg} {RST PH1 PH2}
-    lsp1 -20 {INP lrap VICM} {PH1 PH2}
-    lsn1 20 {VICM lran INN} {PH2 PH1}
-    lsn2 24 {vpg lrbn gpn vpg} {PH2 PH1 RST}
+    lsp2 -24 {vpg gpp lrbp vpg} {RST PH2 PH1}
+    lsp1 -20 {INP lrap VICM} {PH2 PH1}
+    lsn1 20 {VICM lran INN} {PH1 PH2}
+    lsn2 24 {vpg lrbn gpn vpg} {PH1 PH2 RST}
     cmn1 36 {VCM cran OUTN} {PH2 PH1}
     cmn2 40 {vbp crbn vcmfb} {PH2 PH1}
 }
