@@ -10,9 +10,10 @@
 *      review, case 2).
 * Each quantity is read once a cycle, at the end of PH2 (381 ns into the cycle), so the switching
 * edges do not count. A case has settled from the first cycle after which amp1's and amp2's bias
-* (their VBN, the IBIAS pin) stay within 2 % and the output common modes of x1 and x2 within 10 mV
-* of their means over the last five cycles (of 61). settle_a_us counts from the start of the ramp,
-* settle_b_us from t0; settle_us is the worse.
+* (their IBIAS pins: each VBN plus its replica PMOS's source-gate voltage, printed as op_vbn*) stay
+* within 2 % and the output common modes of x1 and x2 within 10 mV of their means over the last
+* five cycles (of 61). settle_a_us counts from the start of the ramp, settle_b_us from t0;
+* settle_us is the worse.
 * Prints the settled operating points beside them (R4).
 .param t0=3u tstop=24u tclk=390.625n
 * the default truncation-error factor: with trtol 30 the power-up from zero stops with

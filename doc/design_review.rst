@@ -63,8 +63,12 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - startup (settle_us), bias_startup (bias_start), fault bias_kick_gate
    * - C1: the tail bias is not the specified replica inverter
      - medium
-     - Open in this landing; listed (tail_bias_replica).
-     - none yet
+     - VBN is the trip point of a diode-connected replica inverter in amp1 and amp2: MB (the NMOS,
+       its old size) and MBP (the input PMOS scaled as MB is against the input NMOS, its well at its
+       source), its source at IBIAS, starved by the bias core; the core's output keeps 0.385 V at
+       ss, 1.08 V, 0 C (notes, the tail replica).
+     - trim bench (held grid), amp (int1_residual), startup, the drawn amp1's LVS; schematic runs
+       of 2026-12-24 in the note
    * - C2: x1 peaks on or past amp1's swing; amp2 unmeasured
      - high
      - Open; listed (swing_margin, amp2_swing).

@@ -152,12 +152,12 @@ proc tracks {} {
 
 # ---- blocks
 
-# tail: base (b) and binary units (0-4) interleaved about the centre, dummies (d), the VBN diode MB;
-# the replica mirrors of vbp and vpg (mr) beside it
+# tail: base (b) and binary units (0-4) interleaved about the centre, dummies (d), the replica
+# inverter's NMOS MB (gate and drain at vbn); the replica mirrors of vbp and vpg (mr) beside it
 set tail_gates {d 3 4 b 4 2 b 4 3 4 b 2 4 3 4 b 3 4 b 4 1 0 b 1 4 b 4 3 b 4 3 4 2 b 4 3 4 b 2 4 b 4 3 d MB MB d}
 proc tail_strip {k} {
     set n [llength $::tail_gates]
-    if {$k == $n - 2} {return IBIAS}
+    if {$k == $n - 2} {return vbn}
     if {$k >= 2 && $k <= $n - 5 && $k % 2 == 0} {return vt}
     return VSS
 }
@@ -168,10 +168,23 @@ proc tail {x y} {
     set ::ring(tail) [list [expr {[sx mt 0] - 1.0}] [expr {$y - 1.9}] [expr {[sx mr 2] + 1.0}] [expr {$y + 1.9}]]
     ring p {*}$::ring(tail)
     set i 0
-    foreach net {IBIAS g0 g1 g2 g3 g4} {set ::track($net) [expr {$y + 2.74 + 0.6 * $i}]; incr i}
+    foreach net {vbn g0 g1 g2 g3 g4} {set ::track($net) [expr {$y + 2.74 + 0.6 * $i}]; incr i}
+    # the IBIAS pin runs below them, from the left edge to the replica inverter's PMOS
+    set ::track(IBIAS) [expr {$y + 2.14}]
 }
 
-# trim code: per bit an inverter (ni, pi) and the gate switches of its tail group (ns: IBIAS or VSS),
+# the replica inverter's PMOS (MBP, 2 fingers of 3.2u/2u) in its own well, which is its source
+# (IBIAS), as the input PMOS pair's well is theirs; above the tail row's right half, 12 um left of
+# MB, gates below: finger 1's gate pad over tail strip 40 and the ring's IBIAS stub over strip 39,
+# midway between the tail's gate stubs
+proc replica_p {y} {
+    set x [expr {[sx mt 40] - 1.19}]
+    mos mbp pmos 3.2 2 2 $x [expr {$y + 2.6}] s
+    set ::ring(mbp) [list [expr {[sx mbp 0] - 1.0}] $y [expr {[sx mbp 2] + 1.0}] [expr {$y + 5.2}]]
+    ring n {*}$::ring(mbp)
+}
+
+# trim code: per bit an inverter (ni, pi) and the gate switches of its tail group (ns: vbn or VSS),
 # then the reset inverter, in a row between VSS and VDDA tap strips
 proc code {x y} {
     set ::ycn [expr {$y + 0.9}]
@@ -299,7 +312,7 @@ proc route_tail {} {
     for {set k 0} {$k <= $nf} {incr k} {
         set net [tail_strip $k]
         via via1 [sx mt $k] [expr {$net eq "VSS" ? $vss : $up}]
-        if {$net eq "IBIAS"} {stub [sx mt $k] $up IBIAS}
+        if {$net eq "vbn"} {stub [sx mt $k] $up vbn}
     }
     hwire m2 $vss $rl $rr
     via via1 $rl $vss
@@ -311,13 +324,29 @@ proc route_tail {} {
         via via1 $x [gy mt]
         switch $gate {
             d {vwire m2 $x [gy mt] $rt; via via1 $x $rt}
-            b - MB {stub $x [gy mt] IBIAS}
+            b - MB {stub $x [gy mt] vbn}
             default {stub $x [gy mt] g$gate}
         }
         incr j
     }
     via via1 [sx mr 1] $vss
-    foreach j {0 1} {gpad mr $j; stub [fx mr $j] [gy mr] IBIAS}
+    foreach j {0 1} {gpad mr $j; stub [fx mr $j] [gy mr] vbn}
+}
+
+# replica PMOS: gates joined below and tied to the drain (strip 1), down to the vbn track; sources
+# up to the ring, the ring down to the IBIAS track
+proc route_replica_p {} {
+    set yb [expr {[dv mbp y] - [dv mbp w] / 2.0}]
+    set gs [gy mbp s]
+    rect m1 [fx mbp 0] [expr {$gs - 0.08}] [fx mbp 1] [expr {$gs + 0.08}]
+    rect m1 [expr {[fx mbp 0] + 0.1}] [expr {$yb - 0.3}] [expr {[fx mbp 1] - 0.1}] [expr {$yb + 0.3}]
+    gpad mbp 1 s
+    stub [fx mbp 1] $gs vbn
+    lassign $::ring(mbp) - rb - rt
+    foreach k {0 2} {vwire m1 [sx mbp $k] [dv mbp y] $rt 0.26}
+    set x [sx mt 39]
+    via via1 $x $rb
+    stub $x $rb IBIAS
 }
 
 proc inverter {k} {
@@ -339,7 +368,7 @@ proc route_code {} {
         hwire m2 [expr {$yn + 1.1}] [sx ni$k 1] [fx ns$k 1]
         vwire m2 [fx ns$k 1] [expr {$yn + 1.1}] [gy ns$k]
         gpad ns$k 1
-        foreach s {0 1} net [list IBIAS g$k] {
+        foreach s {0 1} net [list vbn g$k] {
             set xs [sx ns$k $s]
             spad ns$k $s $yn
             vwire m2 $xs $yn [expr {$yn - 0.6}]
@@ -587,6 +616,7 @@ code -54 6.9
 core_n 0 10.5
 core_p 0 29.0
 replicas 8.5
+replica_p 6.34
 caps 42.7
 hub -60.3 66.1 47.0
 
@@ -594,6 +624,7 @@ route_tail
 route_code
 route_core
 route_replicas
+route_replica_p
 route_caps
 route_hub
 route_power

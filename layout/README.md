@@ -18,20 +18,20 @@ the amp1_cm row (benches/amp1_cm.sp) on the extracted netlist at the five corner
 
 ## Results
 
-From `make layout` and `signoff run signoff/isldsm_amp1.toml` (2026-12-23, after the VICM and VCM
-tracks were run across the switch bank and the refresh capacitors moved away from the CMFB's; see
-notes/amp1-summing-node-coupling.md):
+From `make layout` and `signoff run signoff/isldsm_amp1.toml -j 1` (2026-12-24, after the tail's
+VBN diode became the replica inverter MB and MBP, see notes/amp-tail-replica.md; the drawing before
+it, 2026-12-23, in brackets):
 
 | figure | value |
 |---|---|
 | cell | 127.60 x 64.88 um (8279 um2) |
 | DRC (kit deck, main and maximal rule sets, density off) | 0 errors |
-| LVS (netgen; signoff's match too) | match: 93 devices, 51 nets after merging parallel fingers and series segments |
-| wiring capacitance, signoff's extraction (isldsm_amp1.wiring_fF) | 600.9 fF |
-| total capacitance, the flow's extraction | 577.5 fF in 682 capacitors |
-| amp1_cm.cm_err_mv, extracted layout | 0.28-5.35 mV over the five corners, worst at ff_hot (limit 30) |
-| the same on the schematic | 0.71-2.83 mV, worst at ff_hot |
-| amp1_cm.out_dm_mv, extracted layout | 2.19-2.43 mV (schematic: below 0.001 mV) |
+| LVS (netgen; signoff's match too) | match: 94 devices, 52 nets after merging parallel fingers and series segments (93, 51) |
+| wiring capacitance, signoff's extraction (isldsm_amp1.wiring_fF) | 620.4 fF (600.9) |
+| total capacitance, the flow's extraction | 597.9 fF in 712 capacitors (577.5 in 682) |
+| amp1_cm.cm_err_mv, extracted layout | 0.27-5.30 mV over the five corners, worst at ff_hot (limit 30) (0.28-5.35) |
+| the same on the schematic | 0.71-2.83 mV, worst at ff_hot (2026-12-23, not run again) |
+| amp1_cm.out_dm_mv, extracted layout | 2.19-2.43 mV (the same; schematic: below 0.001 mV) |
 
 Times on one thread: draw 1 s, DRC 19-29 s, LVS 1 s, extraction 3 s; the amp1_cm deck takes 14 s a
 corner on the schematic and 27 s on the extraction. The whole modulator's start-up deck at tt ran
@@ -48,7 +48,8 @@ the N side on the right.
 
 | group | pattern |
 |---|---|
-| tail (MT0-MT5, MB) | one row of 47 fingers: a dummy at each end, the base and binary units interleaved about the centre (every group's centroid within 0.55 finger of it), the VBN diode MB beside them, then a dummy |
+| tail (MT0-MT5, MB) | one row of 47 fingers: a dummy at each end, the base and binary units interleaved about the centre (every group's centroid within 0.55 finger of it), the replica inverter's NMOS MB beside them, then a dummy |
+| replica inverter PMOS (MBP) | 2 fingers of 3.2u/2u in their own well ring, which is their source (IBIAS), above the tail row's right half, 12 um left of MB (the vbp and VICM pmos ring is over MB); vbn on the lowest track of the tail's gate channel, the IBIAS track below it from the left edge |
 | input NMOS (MNP, MNN) | ABBA, shared source, a dummy at each end |
 | cascodes (MCP, MCN) | side by side, a dummy at each end |
 | PMOS pair (MPP, MPN) | ABBA in its own well (vs), a dummy at each end |
