@@ -67,12 +67,10 @@ step) with a part that grows with the step, and the design's refresh in PH1 give
 opposite sign that cancels some of the constant at the 1.5 FS step; in PH2 that part is smaller.
 In the same 190 ns the PMOS source node drops 3.9-4.8 mV and the CMFB node rises 0.5-0.7 mV in both
 designs. An ideal copy of VICM for the refresh, or ideal switches for the refresh switches, change
-none of these figures by more than 0.02 mV. The shift comes with the output common mode's kick in
-PH1 (int2's sampling), not with the refresh.
+none of these figures by more than 0.02 mV, so the shift does not come from the refresh; its cause
+is in the next section (int2's sampling, suspected at first, is not it).
 
-Not adopted: it would trade the noise row for the residue row. Next: find the common-mode kick's
-path into x1 at ff_hot (int2's sampling switches against amp1's common-mode loop), then take the
-PH2 refresh with it.
+Not adopted alone: it would trade the noise row for the residue row.
 
 ## The PH1 shift of x1: the reference switches (third attempt, adopted)
 
@@ -135,5 +133,8 @@ and PH2, PH1B and PH2B gates of the eight refresh switches of each amplifier exc
   the differential margin of amp1 by 0.4 deg more with the lower-resistance VREFP path (less of its
   series resistance's lead at the 11.6 MHz crossover).
 
-The drawn amp1 does not carry this yet: CLRP/CLRN 12 x 12 um and the refresh switches' gates
-exchanged, so signoff's extracted amp1 still has the PH1 refresh.
+The drawn amp1 carries it (layout/isldsm_amp1.tcl: the refresh switches' gates exchanged, clr 12 x 12
+um, the level-shift and CMFB capacitors moved inward to make room, clr still 2.75 um or more from
+cr; `make layout`: no DRC error, LVS match), with the tail replica of the note on the tail replica.
+On the merged schematics (both changes) amp::residual gave 0.0223, 0.0469, 0.0577 % at tt,
+ss_cold, ff_hot.
