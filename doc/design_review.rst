@@ -3,7 +3,7 @@ Design review table
 
 Every finding of the reviews of isldsm: the design review of the plan (R1-R6), the second review of
 the plan (S1-S2), the review of the first landing (C1-C11), and what the runs since then found
-(D1-D4). Severity: high (a row of the specification or CI fails), medium (a figure is wrong or
+(D1-D5). Severity: high (a row of the specification or CI fails), medium (a figure is wrong or
 unmeasured), low (a habit). The figures of each run are in the README's results table and in the
 notes named here; a bench named here runs in CI at every corner of its row unless said otherwise.
 
@@ -75,14 +75,14 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - none yet beyond R5's
    * - C3: noise margin 4 %
      - medium
-     - Open; the total to 20 uV comes with C9; the noise row is listed.
+     - With C9 counted and fixed: 24.2 uV at tt, 70 C (schematic), 3 % under the row. The issue's
+       20 uV is not reached: kT/C 14.2 and amp1's own 13.2 uV are left as they were.
      - noise bench, vin_uvrms
    * - C4: the level-shift refresh leaves a memory
      - medium
-     - Open: printed, not cut, not yet in a model; listed (level_shift_memory). The refresh in PH2
-       with a 12 x 12 um capacitor cuts it from 2.85 to 0.50 mV at tt (schematic), but misses
-       int1_residual at ff_hot (notes, the level-shift refresh).
-     - amp bench, e_step_part_mv
+     - Cut in the circuit: the refresh in PH2 with a 12 x 12 um capacitor, 2.85 to 0.50 mV at tt
+       (schematic); what is left goes into the model's gain table (notes, the level-shift refresh).
+     - amp bench, e_step_part_mv at every corner
    * - C5: a production trim dies in ngspice (ss_cold, sample 2)
      - high
      - Whole-chip options at ngspice's default abstol and vntol (the tighter ones left no Newton
@@ -106,11 +106,10 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - as R6
    * - C9: the level-shift refresh noise is not counted
      - high
-     - Counted: refresh1_uv and refresh2_uv in vin_uvrms, 38.1 uV at tt, 70 C; the noise row is listed.
-       Two fixes tried on the schematic: a larger refresh capacitor in PH1 (int1_residual 0.257 % at
-       ss_cold), the refresh in PH2 with a 12 x 12 um capacitor (24.2 uV, but int1_residual 0.108 %
-       at ff_hot: a shift of x1 in PH1 that comes with the output common mode's kick, present in the
-       design too). Neither is taken.
+     - Counted (refresh1_uv, refresh2_uv in vin_uvrms: 38.1 uV at tt, 70 C), then fixed at the third
+       attempt: the refresh in PH2 with 12 x 12 um capacitors in amp1 and amp2, with D5's repair so
+       that int1_residual holds (24.2 uV, schematic). A larger capacitor in PH1 moved x1 in PH1
+       (0.257 % at ss_cold); the PH2 refresh alone missed int1_residual at ff_hot (0.108 %).
      - noise bench (vin_uvrms, refresh_uv); amp::residual at the five corners (notes, the
        level-shift refresh)
    * - C10: the trim holds the supply, not the amplifiers
@@ -119,8 +118,9 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - none yet
    * - C11: the static gain hides a larger dynamic error
      - medium
-     - Open, with C4; listed (level_shift_memory).
-     - amp bench, e_step_part_mv
+     - With C4: the memory cut by six; amp1_gain_db 50.5 at tt where the PH1 refresh gave 45.3
+       (schematic, the same staircase).
+     - amp bench, e_step_part_mv and amp1_gain_db
    * - D1: drawn amp1, INP coupled 0.6 fF to PH1B (0.02 fF for INN): 0.4 mV on x1 each PH1 edge,
        int1_residual 0.17-0.22 % in CI
      - high
@@ -147,6 +147,13 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        under signoff, which voids a run with an ngspice error, each run is one attempt,
        trapezoidal except the runs that it is recorded to stop, which start with gear.
      - every chip bench at every corner in CI; tests retry/* (a stand-in simulator that stops)
+   * - D5: int1's reference paths unequal (one NMOS at VREFN, one PMOS at VREFP, 2.3-3.8 times its
+       resistance): the top-plate switch's charge splits by side when PH2 opens, x1 -0.43 mV in PH1
+       at ff_hot with the sign of BIT
+     - high
+     - Three PMOS units at VREFP (158-367 Ohm against 180-340 Ohm for the NMOS); found when the PH2
+       refresh no longer hid it (int1_residual 0.108 % to 0.057 % at ff_hot, schematic).
+     - amp bench, int1_residual (notes, the level-shift refresh)
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium
