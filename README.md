@@ -34,8 +34,9 @@ Loop: x1[n+1] = x1[n] + 0.4 (u[n] - v[n]); x2[n+1] = x2[n] + 0.8 x1[n] - 0.64 v[
 v[n] = sign(x2[n]). Full scale 0.5 V peak differential, set by the bench references.
 
 Amplifier (isldsm_amp1; isldsm_amp2 is the same at half the size): each input drives an NMOS with
-a cascode (the lv NMOS has a poor Early voltage) and, through a level-shift capacitor refreshed each
-cycle, a PMOS: split N/P gate bias, so source and tail keep about 100 mV at every corner. The tail
+a cascode (the lv NMOS has a poor Early voltage) and, through a level-shift capacitor, a PMOS: split
+N/P gate bias, so source and tail keep about 100 mV at every corner. A refresh capacitor restores the
+level shift in every integrating phase (PH2), so that nothing recharges while the integrator holds. The tail
 gates sit at VBN, the trip point of a diode-connected replica inverter (MB, MBP) whose PMOS source
 is the IBIAS pin, so the bias core's current starves it; replica branches give VICM (input common
 mode), VCASN, VPG and VBP (the CMFB's reference). A switched-capacitor CMFB drives the source PMOS; RST presets it.
