@@ -47,13 +47,13 @@ namespace eval spice {
     # error, so a second attempt would give no figure either. The runs below start with gear,
     # since trapezoidal stops them (a stop is fixed by the deck, so it recurs in every CI run of
     # the same circuit): {run name pattern, corner} of each, with the sign-off run that showed it.
-    #   trim sessions at fs_cold: the trim at 1.2 V and 27 C stopped at 14.4674 us (CI run of
-    #     2026-12-24 on commit 3f0e0c5, amp and mod benches); gear ran them in the CI run of
-    #     2026-12-24 on commit efb367e (trim bench, amp and mod at fs_cold, the held grid)
-    #   startup at ss_cold: stopped at 12.9088 us (both runs named); gear ran it (efb367e)
-    # Gear in turn stopped the mod run at ff_hot and the start-up at fs_cold (efb367e), which
-    # trapezoidal ran (3f0e0c5).
-    variable gear_first {{trim_* fs_cold} {startup ss_cold}}
+    # Records of the circuit with the PH2 refresh and the tail replica (CI run of 2026-12-24 on
+    # commit 585da2b):
+    #   trim sessions at fs_cold: gear ran all of them (trim bench, amp, noise and mod's trims)
+    #   mod at ff_hot and sf_hot: trapezoidal stopped the tone at 45.7159 and 89.0804 us
+    #   startup at tt: trapezoidal stopped at 7.04532 us
+    # Gear stopped the start-up at ss_cold there (19.9403 us), so it runs trapezoidal.
+    variable gear_first {{trim_* fs_cold} {mod ff_hot} {mod sf_hot} {startup tt}}
 }
 
 proc spice::under_signoff {} {
