@@ -4,7 +4,7 @@
 #   make trim CORNER=ss     the production trim (1.2 V, 27 C): code, current, spread, held currents
 #   make amp CORNER=tt      amp1 gain and swing, int1 residual, the four phase margins
 #   make noise              input-referred noise estimate (typical, 70 C)
-#   make startup CORNER=tt  power-up of the whole modulator, two cases
+#   make startup CORNER=tt  power-up of the whole modulator, two cases, one run each
 #   make leaf CORNER=tt     every leaf bench at one corner
 #   make crossings          each block's shortest bench at the crossings beyond the corners (outside CI)
 #   make test               what CI runs besides signoff (netlists, leaf benches at tt, script checks)
@@ -39,7 +39,7 @@ noise: netlist
 	tclsh tcl/noise.tcl tt
 
 startup: netlist
-	tclsh tcl/run_deck.tcl benches/startup.sp $(CORNER)
+	tclsh tcl/startup.tcl $(CORNER)
 
 leaf: netlist
 	@set -e; for b in $(LEAF_BENCHES); do echo "== $$b at $(CORNER)"; tclsh tcl/run_deck.tcl $$b $(CORNER); done

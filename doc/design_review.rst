@@ -147,6 +147,14 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        under signoff, which voids a run with an ngspice error, each run is one attempt,
        trapezoidal except the runs that it is recorded to stop, which start with gear.
      - every chip bench at every corner in CI; tests retry/* (a stand-in simulator that stops)
+   * - D6: the start-up deck at ss_cold stops under both methods (19.94 us gear, 10.17 us
+       trapezoidal; CI of 2026-12-24 on the PH2 refresh): its two cases shared one matrix and
+       one sequence of time points
+     - high
+     - Each case a run of its own (benches/startup_ramp.sp, startup_release.sp); both methods
+       run alone at all five corners: 2 stops in 20 runs, the ramp at tt starts with gear.
+       D4's cause stays open.
+     - startup bench at every corner in CI (notes, whole-chip transients)
    * - D5: int1's reference paths unequal (one NMOS at VREFN, one PMOS at VREFP, 2.3-3.8 times its
        resistance): the top-plate switch's charge splits by side when PH2 opens, x1 -0.43 mV in PH1
        at ff_hot with the sign of BIT

@@ -51,9 +51,11 @@ namespace eval spice {
     # commit 585da2b):
     #   trim sessions at fs_cold: gear ran all of them (trim bench, amp, noise and mod's trims)
     #   mod at ff_hot and sf_hot: trapezoidal stopped the tone at 45.7159 and 89.0804 us
-    #   startup at tt: trapezoidal stopped at 7.04532 us
-    # Gear stopped the start-up at ss_cold there (19.9403 us), so it runs trapezoidal.
-    variable gear_first {{trim_* fs_cold} {mod ff_hot} {mod sf_hot} {startup tt}}
+    # The start-up's two cases, each a run of its own (benches/startup_ramp.sp and
+    # startup_release.sp, the signoff decks run alone at all five corners with both methods):
+    # trapezoidal stopped the ramp at tt (10.5609 us) and ran the nine others; gear stopped the
+    # release at ff_hot (16.4188 us) and ran the nine others.
+    variable gear_first {{trim_* fs_cold} {mod ff_hot} {mod sf_hot} {startup_ramp tt}}
 }
 
 proc spice::under_signoff {} {

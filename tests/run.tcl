@@ -167,9 +167,10 @@ check retry/last [expr {[spice::next_attempt [lrepeat [expr {2 + $spice::chip_re
     "an attempt was left after every attempt stopped"
 set fs [corner::resolve fs_cold]
 check retry/gear_first [expr {[lindex [spice::next_attempt {} trim_mod $fs] 0] eq $gear &&
-    [lindex [spice::next_attempt {} startup [corner::resolve tt]] 0] eq $gear &&
+    [lindex [spice::next_attempt {} startup_ramp [corner::resolve tt]] 0] eq $gear &&
+    [lindex [spice::next_attempt {} startup_release [corner::resolve tt]] 0] eq $trap &&
     [lindex [spice::next_attempt {} mod [corner::resolve ff_hot]] 0] eq $gear &&
-    [lindex [spice::next_attempt {} startup [corner::resolve ss_cold]] 0] eq $trap &&
+    [lindex [spice::next_attempt {} startup_ramp [corner::resolve ss_cold]] 0] eq $trap &&
     [lindex [spice::next_attempt {} mod $fs] 0] eq $trap &&
     [lindex [spice::next_attempt {} trim_mod [corner::resolve tt]] 0] eq $trap}] \
     "the runs listed in gear_first do not start with gear, or others do"

@@ -30,7 +30,7 @@ notes, whole-chip transients).
 
 A mod run is 62 cycles of trim, 293 of the tone and about 50 of the held grid (about 412); an amp
 run is its trim (54-70 cycles) and 194 openloop cycles of staircases, residue and loop gains; a
-start-up run is two power-ups of 61 cycles. One whole-chip cycle took 3.51 s at tt on one thread
+start-up run is two power-ups of 61 cycles (since D6 two runs of one chip each, the same cycles). One whole-chip cycle took 3.51 s at tt on one thread
 with the machine otherwise idle (cycle_cost_s, printed by .ci/run after the sign-off;
 trapezoidal), against 5.18 s with gear in the run on commit efb367e. The minutes = N of each bench
 are about twice its longest run here, and above the longest of the earlier runs (mod 38.8 minutes

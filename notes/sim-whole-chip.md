@@ -239,3 +239,32 @@ bench draws the stops anew, and a new stop shows as a failed row in CI, with its
 Open. The cause of the stops in the kit's models is not found. Under signoff each run is one
 attempt with the method that its recorded runs passed with; outside signoff the ladder makes a
 run survive them.
+
+## The start-up at ss_cold stopped under both methods
+
+### Failure
+In CI on commit 585da2b (the PH2 refresh and the tail replica) the start-up deck at ss_cold,
+which the start-up runs gear on, stopped at 19.9403 us (node vdda_a); the same sign-off deck rerun
+alone with trapezoidal stopped at 10.17 us. Under signoff's one attempt that deck had no method
+left, and trapezoidal stopped the deck at tt too (7.04532 us).
+
+### Cause and fix
+The deck held both cases, the supply ramp (a) and the released bias core (b), as two whole
+modulators in one circuit: one matrix and one sequence of time points, set by the union of both
+chips' edges and truncation errors, so a stop in either case stops both. The cases share nothing,
+so each is now a deck and a run of its own (benches/startup_ramp.sp, benches/startup_release.sp;
+tcl/startup.tcl runs both and prints the worse settle time as settle_us). Their circuit lines,
+options and headers are the same as before. Cut from CI's sign-off decks of 585da2b and run alone
+at all five corners with each method (20 runs, one thread each, 8 at a time):
+
+| case | method | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| a, ramp | trapezoidal | stop 10.5609 us | ran | ran | ran | ran |
+| a, ramp | gear | ran | ran | ran | ran | ran |
+| b, release | trapezoidal | ran | ran | ran | ran | ran |
+| b, release | gear | ran | ran | stop 16.4188 us | ran | ran |
+
+A run took 250-340 s under trapezoidal and 370-405 s under gear, with eight sharing the cores.
+Under signoff the ramp at tt starts with gear (spice::gear_first), the other nine with
+trapezoidal. This is again a record of these decks, not a cure of D4: 2 stops in 20 runs of 61
+cycles, one under each method.
