@@ -140,7 +140,9 @@ notes named here; a bench named here runs in CI at every corner of its row unles
    * - D4: whole-chip runs stop with 'Timestep too small' at clock edges (mod at ff_hot and its
        rerun; start-up deck at fs_cold, then at ff_hot; CI of 2026-12-24)
      - high
-     - Open at the cause (the kit's models; not found). A stop is fixed by the deck. Gear stops at
+     - Open at the cause. Likely mechanism, from a reading of ngspice's code: after one step near
+       an edge fails, the kit's OSDI MOS restart every smaller step from the failed iterate, with
+       no predictor (notes). A stop is fixed by the deck. Gear stops at
        ff_hot (3 of 6 100-cycle runs), trapezoidal at ss_cold (2 of 4); a snapshot resumed in a new
        process does not continue the run, a shunt capacitance stops too, a pause just before a stop
        passes it. Outside signoff a stopped run reruns (other method, then replays with a pause);

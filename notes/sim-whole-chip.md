@@ -268,3 +268,17 @@ A run took 250-340 s under trapezoidal and 370-405 s under gear, with eight shar
 Under signoff the ramp at tt starts with gear (spice::gear_first), the other nine with
 trapezoidal. This is again a record of these decks, not a cure of D4: 2 stops in 20 runs of 61
 cycles, one under each method.
+
+## Why no smaller step recovers (a reading of ngspice's code, not a measurement)
+Every stop ends with the step cut to 2.5e-20 s after one step near an edge did not converge. In
+ngspice's transient loop a step that does not converge is cut by 8 and retried, and the retry's
+first Newton iteration starts from the solution vector that the failed iteration left behind. The
+kit's MOS models run as OSDI devices, and ngspice's OSDI load (src/osdi/osdiload.c in ngspice's
+sources, read in a public copy) evaluates every device at that vector (prev_solve is CKTrhsOld)
+with no predictor step; the built-in models instead start a retried step from a prediction out
+of their own stored history. So once one step near an edge fails and leaves its iterate far off,
+every smaller step starts from the same far-off point, and none converges. This fits what the runs
+show: shorter steps on the edges (trtol 1, 2 ns edges, a 5 ns maximum step) make a first failure
+rarer, and a pause before the stop, which moves the sequence of steps, passes it. It is a property
+of the simulator's OSDI interface, not of the circuit; nothing in the project can change it, so a
+run's first failure has to be avoided, and the records above are how.
