@@ -42,6 +42,13 @@ SIGNOFF FAIL after 61 minutes: three runs had stopped once and passed on their s
 and signoff gave them no value, since their output reported the stop (notes, whole-chip
 transients).
 
+The run after it, on commit 23a8601 (the PH2 refresh, the tail replica, the start-up in two
+runs: notes, whole-chip transients), simulated 4293 chip and 1003 openloop cycles (amp 318/970,
+trim 1236, noise 70/33, mod 2059, start-up 610) and ended SIGNOFF OPEN with no stopped run, in
+82.9 minutes: for about 45 of them the machine also ran one design helper's leaf benches, so its
+minutes (mod's longest run 44.1, amp's 29.6, start-up's 12.5, the spec group 78.7) are not CI's
+alone and are not the table above.
+
 ## Why the wall time is more than the work over 8 cores
 
 signoff starts the runs in the order of the locked rows. The amp bench (5 runs of about 24
