@@ -105,8 +105,9 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - Counted: refresh1_uv and refresh2_uv in vin_uvrms, 38.1 uV at tt, 70 C; the noise row is listed.
        Two fixes tried on the schematic: a larger refresh capacitor in PH1 (int1_residual 0.257 % at
        ss_cold), the refresh in PH2 with a 12 x 12 um capacitor (24.2 uV, but int1_residual 0.108 %
-       at ff_hot: a shift of x1 in PH1 that comes with the output common mode's kick, present in the
-       design too). Neither is taken.
+       at ff_hot). The cause of that shift is int1's unequal reference switches (one NMOS at VREFN,
+       one PMOS at VREFP); the third attempt matches them and meets both rows in CI, but waits on D4
+       (notes, the level-shift refresh).
      - noise bench (vin_uvrms, refresh_uv); amp::residual at the five corners (notes, the
        level-shift refresh)
    * - C10: the trim holds the supply, not the amplifiers
@@ -141,7 +142,9 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        process does not continue the run, a shunt capacitance stops too, a pause just before a stop
        passes it. Outside signoff a stopped run reruns (other method, then replays with a pause);
        under signoff, which voids a run with an ngspice error, each run is one attempt,
-       trapezoidal except the runs that it is recorded to stop, which start with gear.
+       trapezoidal except the runs that it is recorded to stop, which start with gear. It now holds
+       back a design change: the noise repair's circuit (C9) met every measured row in CI but
+       stopped four runs, and its start-up deck at ss_cold stops under both methods.
      - every chip bench at every corner in CI; tests retry/* (a stand-in simulator that stops)
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)

@@ -67,9 +67,35 @@ step) with a part that grows with the step, and the design's refresh in PH1 give
 opposite sign that cancels some of the constant at the 1.5 FS step; in PH2 that part is smaller.
 In the same 190 ns the PMOS source node drops 3.9-4.8 mV and the CMFB node rises 0.5-0.7 mV in both
 designs. An ideal copy of VICM for the refresh, or ideal switches for the refresh switches, change
-none of these figures by more than 0.02 mV. The shift comes with the output common mode's kick in
-PH1 (int2's sampling), not with the refresh.
+none of these figures by more than 0.02 mV, so the shift does not come from the refresh.
 
-Not adopted: it would trade the noise row for the residue row. Next: find the common-mode kick's
-path into x1 at ff_hot (int2's sampling switches against amp1's common-mode loop), then take the
-PH2 refresh with it.
+Not adopted alone: it would trade the noise row for the residue row.
+
+## The cause of the PH1 shift, and a third attempt that is not in this tree
+
+### Cause
+With u = -0.5 V and BIT = 0 (no step) x1 still moves -0.434 mV in PH1 at ff_hot (code 9), +0.434
+mV with u = +0.5 V and BIT = 1; cutting int2 off from x1 leaves -0.438 mV; making int1's two
+top-plate switches ideal leaves -0.032 mV, and making its four reference switches equal ideal 300
+Ohm switches +0.010 mV (scratch copies, schematic). The shift falls at PH2's falling edge: the
+top-plate switch's channel charge splits between the summing node and Cs1, whose bottom plate
+still sits on its reference (PH2D falls 2.7 ns later), and the two reference paths differ: one
+NMOS at VREFN (180-340 Ohm over the corners), one PMOS at VREFP (475-1100 Ohm). About 0.8 fC
+differential stays on the summing nodes, with the sign of BIT. The design's PH1 refresh added a
+step-proportional part of the other sign that hid more of it; int2's sampling kick is not it.
+
+### Third attempt
+VREFP's switch as three isldsm_swp units in parallel on each side of int1 (158-367 Ohm, matching
+the NMOS), with the PH2 refresh and 12 x 12 um refresh capacitors in amp1 and amp2, and the tail
+replica inverter (C1) beside it; the drawn amp1 redrawn for it (refresh switches' gates exchanged,
+the capacitor row re-placed; no DRC error, LVS match). Schematic: vin_uvrms 24.20 uV at tt, 70 C;
+int1_residual 0.022, 0.047, 0.058 % at tt, ss_cold, ff_hot; `make crossings` 0 failed. In CI on a
+clean clone (2026-12-24), with the extracted amp1: vin_uvrms 24.23 uV (the noise row met);
+amp1_gain_db 46.4-50.3, amp1_swing_vpp 1.13 at ss_cold (1.05-1.36 over the corners),
+int1_residual at most 0.082 % (ff_hot), e_step_part_mv 0.28-0.41, phase margins at least 87.6 /
+106.7 / 90.1 / 97.2 deg; 20 trims none saturated, errors at most 1.61 %; start-up 6.4-7.4 us where
+it ran. It did not land: ngspice stopped four whole-chip runs with 'Timestep too small' (mod at
+ff_hot 45.7 us and sf_hot 89.1 us and start-up at tt 7.05 us under trapezoidal, start-up at ss_cold
+19.94 us under gear), and the start-up deck at ss_cold then stopped under trapezoidal too (10.17
+us, run alone from the sign-off deck), so one attempt a run under signoff has no method left for
+it (review row D4). The design change waits for a whole-chip run that survives those stops.
