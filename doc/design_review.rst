@@ -108,7 +108,7 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - high
      - Counted (refresh1_uv, refresh2_uv in vin_uvrms: 38.1 uV at tt, 70 C), then fixed at the third
        attempt: the refresh in PH2 with 12 x 12 um capacitors in amp1 and amp2, with D5's repair so
-       that int1_residual holds (24.2 uV, schematic). A larger capacitor in PH1 moved x1 in PH1
+       that int1_residual holds (24.2 uV, schematic; 24.225 uV and 0.082 % in CI on 23a8601). A larger capacitor in PH1 moved x1 in PH1
        (0.257 % at ss_cold); the PH2 refresh alone missed int1_residual at ff_hot (0.108 %).
      - noise bench (vin_uvrms, refresh_uv); amp::residual at the five corners (notes, the
        level-shift refresh)
@@ -147,7 +147,8 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        process does not continue the run, a shunt capacitance stops too, a pause just before a stop
        passes it. Outside signoff a stopped run reruns (other method, then replays with a pause);
        under signoff, which voids a run with an ngspice error, each run is one attempt,
-       trapezoidal except the runs that it is recorded to stop, which start with gear.
+       trapezoidal except the runs that it is recorded to stop, which start with gear. It held back
+       the noise repair (C9), whose circuit stopped four runs in CI, until D6 and new records.
      - every chip bench at every corner in CI; tests retry/* (a stand-in simulator that stops)
    * - D6: the start-up deck at ss_cold stops under both methods (19.94 us gear, 10.17 us
        trapezoidal; CI of 2026-12-24 on the PH2 refresh): its two cases shared one matrix and

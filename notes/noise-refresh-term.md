@@ -138,3 +138,12 @@ um, the level-shift and CMFB capacitors moved inward to make room, clr still 2.7
 cr; `make layout`: no DRC error, LVS match), with the tail replica of the note on the tail replica.
 On the merged schematics (both changes) amp::residual gave 0.0223, 0.0469, 0.0577 % at tt,
 ss_cold, ff_hot.
+
+### In CI
+CI's run on a clean clone of commit 585da2b measured it with the extracted amp1 (vin_uvrms
+24.23 uV; int1_residual at most 0.082 %, ff_hot) but four whole-chip runs stopped with 'Timestep
+too small' (review rows D4, D6). With the start-up split into one run a case and the stops
+recorded (notes, whole-chip transients), CI's run on a clean clone of commit 23a8601 ran every
+bench with no stop and ended SIGNOFF OPEN with the noise row met: 24.225 uV at tt, 70 C;
+int1_residual 0.0365-0.082 % (ff_hot worst); amp1_gain_db 46.41-50.26; amp1_swing_vpp 1.13 at
+ss_cold.
