@@ -74,6 +74,50 @@ proc amp::staircase {c code} {
     return [list $figs $legs_xe]
 }
 
+# amp2's staircase, the same way (Swing, the architecture): x2 moves about 32 mV a cycle while x1
+# comes from an ideal source about VCM (chip::openloop with first = ideal) and BIT is held at 1,
+# so that x2 moves by 0.8 x1 - 0.32 V a cycle: x1 = 0.44 V up, 0.36 V down. The same legs as
+# amp1's (down to -0.96 V, a prelude, not used; up to +0.96 V; down to -0.96 V). x1 changes 250 ns
+# into a cycle (in PH2, while int2's Cs2x is off x1); e2 = sp_p - sp_n of int2 and x2 are read at
+# the end of each PH2.
+proc amp::staircase2 {c code} {
+    variable rst; variable legs
+    set T $::chip::T
+    set x1 {}
+    set dir -1
+    set n0 $rst
+    lappend x1 0 0.36
+    foreach n $legs {
+        set t [expr {$n0 * $T + 250e-9}]
+        set v [expr {$dir < 0 ? 0.36 : 0.44}]
+        lappend x1 $t [lindex $x1 end] [expr {$t + 1e-9}] $v
+        incr n0 $n
+        set dir [expr {-$dir}]
+    }
+    set body [chip::openloop $code [concat pwl $x1] 1 $rst ideal]
+    set total [expr {$rst + [tcl::mathop::+ {*}$legs]}]
+    set ctl [list ".control" "save v(x2p) v(x2n) v(xi2.sp_p) v(xi2.sp_n)" \
+        "tran 5n [expr {$total * $T}] 0 10n" \
+        "let xd = v(x2p) - v(x2n)" "let ed = v(xi2.sp_p) - v(xi2.sp_n)" "let xc = (v(x2p) + v(x2n))/2"]
+    for {set n $rst} {$n < $total} {incr n} {
+        set tm [expr {$n * $T + 382e-9}]
+        lappend ctl "meas tran x$n find xd at=$tm" "meas tran e$n find ed at=$tm"
+    }
+    lappend ctl "meas tran op_outcm2_v find xc at=[expr {($rst + 1) * $T + 382e-9}]" ".endc"
+    set figs [spice::run amp2_stair/[dict get $c name] $c "$body\n[join $ctl \n]"]
+    set legs_xe {}
+    set n $rst
+    foreach len $legs {
+        set pts {}
+        for {set k 0} {$k < $len} {incr k} {
+            lappend pts [list [spice::fig $figs x$n] [spice::fig $figs e$n]]
+            incr n
+        }
+        lappend legs_xe $pts
+    }
+    return [list $figs $legs_xe]
+}
+
 # e at x on a leg (linear interpolation), or "" outside the leg's range
 proc amp::interp {pts x} {
     for {set i 1} {$i < [llength $pts]} {incr i} {

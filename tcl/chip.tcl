@@ -34,7 +34,13 @@ proc chip::circuit {code input rst} {
         }
         default { error "chip: unknown input '$input'" }
     }
-    lappend L "rinp inps inp 1k" "rinn inns inn 1k"
+    if {$first eq "ideal"} {
+        lappend L "rinp inps x1p 100" "rinn inns x1n 100" "rinpu vcms inp 1k" "rinnu vcms inn 1k"
+    } elseif {$first eq "int1"} {
+        lappend L "rinp inps inp 1k" "rinn inns inn 1k"
+    } else {
+        error "chip: unknown first stage '$first'"
+    }
     lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
     for {set k 0} {$k < 5} {incr k} {
@@ -79,7 +85,10 @@ proc chip::ncycles_time {n} { variable T; return [expr {$n * $T}] }
 # and the input of the first integrator from the bench, so that a bench can sweep x1 or x2. Same
 # bench conditions as the whole chip. bit: a PWL list of {time level} pairs (level 0/1) or 0/1.
 # input: as chip::circuit, or {pwl t0 vd0 t1 vd1 ...} (differential volts).
-proc chip::openloop {code input bit rst} {
+# first: int1 (the first integrator, fed by input) or ideal (input is x1 itself, about VCM
+# through 100 Ohm, for a bench that sweeps x2 alone; int1 stays as the load of the bias core,
+# the clock lines and the DAC, its input at VCM and its outputs on nodes of their own).
+proc chip::openloop {code input bit rst {first int1}} {
     variable T
     set L {}
     lappend L ".param tclk=$T trst=[expr {$rst * $T}]"
@@ -102,7 +111,13 @@ proc chip::openloop {code input bit rst} {
         }
         default { error "chip: unknown input '$input'" }
     }
-    lappend L "rinp inps inp 1k" "rinn inns inn 1k"
+    if {$first eq "ideal"} {
+        lappend L "rinp inps x1p 100" "rinn inns x1n 100" "rinpu vcms inp 1k" "rinnu vcms inn 1k"
+    } elseif {$first eq "int1"} {
+        lappend L "rinp inps inp 1k" "rinn inns inn 1k"
+    } else {
+        error "chip: unknown first stage '$first'"
+    }
     lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
     if {[llength $bit] == 1} {
@@ -124,7 +139,8 @@ proc chip::openloop {code input bit rst} {
     }
     lappend L "xbias ib1 ib2 ib3 vdda 0 isldsm_bias"
     lappend L "xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckc vddd 0 isldsm_clkgen"
-    lappend L "xi1 inp inn x1p x1n vcm vrefp vrefn ib1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ea eab eb ebb rst code0 code1 code2 code3 code4 vdda vddd 0 isldsm_int1"
+    set o1 [expr {$first eq "int1" ? "x1p x1n" : "x1p_u x1n_u"}]
+    lappend L "xi1 inp inn $o1 vcm vrefp vrefn ib1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ea eab eb ebb rst code0 code1 code2 code3 code4 vdda vddd 0 isldsm_int1"
     lappend L "xi2 x1p x1n x2p x2n vcm vrefp vrefn ib2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ea eab eb ebb rst code0 code1 code2 code3 code4 vdda vddd 0 isldsm_int2"
     lappend L "xdac bit bitb ph2d ph2db ea eab eb ebb vddd 0 isldsm_dac"
     lappend L [chip::nodeset ""]
