@@ -39,11 +39,12 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - amp, stab, noise and startup benches print the operating point
    * - R5: the integrators' peaks exceed the amplifiers' planned swing
      - high
-     - Open: x1 past amp1's 6 dB-loss swing at four corners (1.157 against 1.06 Vpp at tt, 1.097
-       against 0.99 at ss_cold, 1.118 against 0.90 at sf_hot, 1.066 against 0.96 at fs_cold; inside
-       only at ff_hot, 1.086 against 1.10; CI of 2026-12-24, commit ce69b5e); amp2's swing
-       unmeasured. Listed (swing_margin, amp2_swing).
-     - mod bench (x1_pk_vpp, x2_pk_vpp) against the amp bench (amp1_swing_vpp)
+     - Open for amp1 (notes, amp1's swing): its 6 dB-loss swing against x1's peak was 1.09 (tt),
+       1.04 (ss_cold), 1.17 (ff_hot), 0.94 (sf_hot, past the swing), 1.05 (fs_cold) in CI on
+       23a8601 (extracted amp1); three attempts (the common mode up, down, the bias resistors)
+       recorded, none reaches 5 % at sf_hot. amp2's swing now measured (C2).
+     - rows x1_peak and x2_peak (mod bench) against amp1_swing_margin and amp2_swing (amp bench),
+       at every corner in CI; amp1_swing_margin and amp2_swing on the pending list where unmet
    * - R6: the CI time does not close
      - high
      - Trim as one continuing run, single-device switches, whole-chip options at ngspice's default
@@ -54,8 +55,11 @@ notes named here; a bench named here runs in CI at every corner of its row unles
    * - S1: swing set by the thresholds, so both integrators clip at ff_hot
      - high
      - Split gate bias from the first cut: the PMOS through a refreshed level-shift capacitor, so tail
-       and source keep about 100 mV. amp2's staircase not built (listed: amp2_swing).
-     - amp bench, amp1_swing_vpp at every corner
+       and source keep about 100 mV. amp2's swing from a staircase of x2 (amp::staircase2, one leg
+       after a prelude; notes, amp2's swing); ff_hot holds both amplifiers' swings with the most
+       room of the five corners.
+     - amp bench, amp1_swing_vpp and amp2_swing_vpp at every corner (rows amp1_swing,
+       amp1_swing_margin, amp2_swing)
    * - S2: the start-up bench passes with a dead start-up leg
      - high
      - A second start-up case with the supplies up and the bias core held at zero current, then
@@ -71,8 +75,13 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        of 2026-12-24 in the note
    * - C2: x1 peaks on or past amp1's swing; amp2 unmeasured
      - high
-     - Open; listed (swing_margin, amp2_swing).
-     - none yet beyond R5's
+     - The budget as rows of the project's configuration: x1's peak at most 1.19 Vpp against
+       amp1's swing of at least 1.25, x2's at most 1.23 against amp2's 1.3 (chip::swing_budget);
+       the amp and mod benches print each figure against the other side's budget. Unmet rows stay
+       pending with their attempts (notes, amp1's swing; amp2's swing). The peaks cover 288 cycles,
+       0.23 of the tone's period; a whole period comes with the model (listed: swing_long_run).
+     - amp bench (amp1_swing_vpp, amp2_swing_vpp, *_over_*_budget), mod bench (x1_pk_vpp,
+       x2_pk_vpp, *_budget_over_*_pk), every corner in CI
    * - C3: noise margin 4 %
      - medium
      - With C9 counted and fixed: 24.2 uV at tt, 70 C (schematic), 3 % under the row. The issue's

@@ -11,6 +11,10 @@
 #                  -dx1/de from local straight-line fits (+-50 mV windows).
 #   amp1_swing_vpp the range of x1 (differential, peak to peak) over which that gain stays within
 #                  6 dB of its value at x1 = 0
+#   amp2_gain_db, amp2_swing_vpp  the same for amp2 from a staircase of x2 (amp::staircase2: x1
+#                  from an ideal source, one leg up after a prelude)
+#   amp1_swing_over_x1_budget, amp2_swing_over_x2_budget  each swing against the peak that the
+#                  swing budget allows its integrator (chip::swing_budget; review C2)
 #   int1_residual_pct  the residue at the end of PH2 after a 1.5 FS step (u - v = 0.75 V), against
 #                  x1 at the end of the following PH1, in % of the step (R1)
 #   the four phase margins, from tcl/stab.tcl (stab::margins)
@@ -23,6 +27,7 @@ namespace eval amp {
     variable rst 5
     variable step 0.08     ;# |u - v| in V differential: x1 moves 32 mV a cycle
     variable legs {30 60 60}
+    variable legs2 {30 60}
 }
 
 proc amp::staircase {c code} {
@@ -74,20 +79,22 @@ proc amp::staircase {c code} {
     return [list $figs $legs_xe]
 }
 
-# amp2's staircase, the same way (Swing, the architecture): x2 moves about 32 mV a cycle while x1
-# comes from an ideal source about VCM (chip::openloop with first = ideal) and BIT is held at 1,
-# so that x2 moves by 0.8 x1 - 0.32 V a cycle: x1 = 0.44 V up, 0.36 V down. The same legs as
-# amp1's (down to -0.96 V, a prelude, not used; up to +0.96 V; down to -0.96 V). x1 changes 250 ns
-# into a cycle (in PH2, while int2's Cs2x is off x1); e2 = sp_p - sp_n of int2 and x2 are read at
-# the end of each PH2.
+# amp2's staircase (Swing, the architecture): x2 moves about 32 mV a cycle while x1 comes from an
+# ideal source about VCM (chip::openloop with first = ideal) and BIT is held at 1, so that x2 moves
+# by 0.8 x1 - 0.32 V a cycle: x1 = 0.36 V down, 0.44 V up. A prelude down to about -0.96 V (not
+# used), then one leg up to about +0.96 V: amp2's step-direction part of e2 is 0.27-0.32 mV
+# (notes, amp2's swing), a near-constant offset that the gain fit's slope does not see, so the
+# down leg that amp1's curve averages is left out (95 openloop cycles against 155). x1 changes
+# 250 ns into a cycle (in PH2, while int2's Cs2x is off x1); e2 = sp_p - sp_n of int2 and x2 are
+# read at the end of each PH2.
 proc amp::staircase2 {c code} {
-    variable rst; variable legs
+    variable rst; variable legs2
     set T $::chip::T
     set x1 {}
     set dir -1
     set n0 $rst
     lappend x1 0 0.36
-    foreach n $legs {
+    foreach n $legs2 {
         set t [expr {$n0 * $T + 250e-9}]
         set v [expr {$dir < 0 ? 0.36 : 0.44}]
         lappend x1 $t [lindex $x1 end] [expr {$t + 1e-9}] $v
@@ -95,7 +102,7 @@ proc amp::staircase2 {c code} {
         set dir [expr {-$dir}]
     }
     set body [chip::openloop $code [concat pwl $x1] 1 $rst ideal]
-    set total [expr {$rst + [tcl::mathop::+ {*}$legs]}]
+    set total [expr {$rst + [tcl::mathop::+ {*}$legs2]}]
     set ctl [list ".control" "save v(x2p) v(x2n) v(xi2.sp_p) v(xi2.sp_n)" \
         "tran 5n [expr {$total * $T}] 0 10n" \
         "let xd = v(x2p) - v(x2n)" "let ed = v(xi2.sp_p) - v(xi2.sp_n)" "let xc = (v(x2p) + v(x2n))/2"]
@@ -107,7 +114,7 @@ proc amp::staircase2 {c code} {
     set figs [spice::run amp2_stair/[dict get $c name] $c "$body\n[join $ctl \n]"]
     set legs_xe {}
     set n $rst
-    foreach len $legs {
+    foreach len $legs2 {
         set pts {}
         for {set k 0} {$k < $len} {incr k} {
             lappend pts [list [spice::fig $figs x$n] [spice::fig $figs e$n]]
@@ -145,6 +152,17 @@ proc amp::static_curve {legs_xe} {
     return $curve
 }
 
+# The curve of one leg on the same grid (amp2: the up leg after the prelude).
+proc amp::leg_curve {pts} {
+    set curve {}
+    for {set i -96} {$i <= 96} {incr i} {
+        set x [expr {$i * 0.01}]
+        set e [amp::interp $pts $x]
+        if {$e ne ""} { lappend curve [list $x $e 0.0] }
+    }
+    return $curve
+}
+
 # Gain -dx/de by a straight-line fit over |x - x0| <= 0.05.
 proc amp::gain_at {curve x0} {
     set sx 0; set se 0; set sxx 0; set sxe 0; set see 0; set m 0
@@ -164,7 +182,7 @@ proc amp::gain_at {curve x0} {
 
 proc amp::gain_and_swing {curve} {
     set a0 [amp::gain_at $curve 0.0]
-    if {$a0 eq "" || $a0 <= 0} { error "amp: no gain at x1 = 0 from the staircase" }
+    if {$a0 eq "" || $a0 <= 0} { error "amp: no gain at zero output from the staircase" }
     set hi ""; set lo ""
     for {set i 0} {$i <= 96} {incr i} {
         set g [amp::gain_at $curve [expr {$i * 0.01}]]
@@ -214,6 +232,15 @@ proc amp::main {argv} {
     puts "int1_residual_pct = [format %.4f $res]"
     set m [stab::margins $c $code]
     dict for {k v} $m { puts "$k = $v" }
+    lassign [amp::staircase2 $c $code] figs2 legs2_xe
+    puts "op_outcm2_v = [format %.4f [spice::fig $figs2 op_outcm2_v]]"
+    lassign [amp::gain_and_swing [amp::leg_curve [lindex $legs2_xe 1]]] a2 sw2 lo2 hi2
+    puts "swing2_lo_v = [format %.3f $lo2]"
+    puts "swing2_hi_v = [format %.3f $hi2]"
+    puts "amp2_gain_db = [format %.3f [expr {20 * log10($a2)}]]"
+    puts "amp2_swing_vpp = [format %.4f $sw2]"
+    puts "amp2_swing_over_x2_budget = [format %.4f [expr {$sw2 / [dict get $::chip::swing_budget x2]}]]"
+    puts "amp1_swing_over_x1_budget = [format %.4f [expr {$sw / [dict get $::chip::swing_budget x1]}]]"
     puts "amp1_swing_vpp = [format %.4f $sw]"
     puts "amp1_gain_db = [format %.3f [expr {20 * log10($a0)}]]"
     spice::print_cycles

@@ -10,6 +10,13 @@ source [file join [file dirname [info script]] spice.tcl]
 namespace eval chip {
     variable T 390.625e-9          ;# clock period: 2.56 MHz
     variable fs 0.5                ;# full scale, V peak differential
+    # The swing budget (the design review, C2): each amplifier's 6 dB-loss swing holds its
+    # integrator's peak with at least 5 % to spare. x1's peak in the mod run at most 1.19 Vpp (the
+    # largest in CI, 1.157 at tt, plus 3 %) against amp1's swing of at least 1.25 Vpp; x2's at most
+    # 1.23 against amp2's 1.3 (the architecture's budget at tt). The project's rows x1_peak,
+    # amp1_swing_margin, x2_peak and amp2_swing hold the same numbers; the amp and mod benches
+    # print their own figure against the other side's.
+    variable swing_budget {x1 1.19 amp1 1.25 x2 1.23 amp2 1.3}
 }
 set spice::period $chip::T
 

@@ -6,7 +6,10 @@
 #   track_err_fs  rms error of the sinc2(32)-filtered bitstream against the same filter of the
 #                 input (delayed by the STF's two cycles), over the cycles where the filter is full
 #   power_uw      VDDA, VDDD, the three reference sources and the clock source, over the 288 cycles
-#   x1_pk_vpp, x2_pk_vpp   peak-to-peak of the integrator outputs (differential)
+#   x1_pk_vpp, x2_pk_vpp   peak-to-peak of the integrator outputs (differential), over the 288
+#                 cycles: 0.23 of the tone's period, so not the peaks of a whole period
+#   amp1_budget_over_x1_pk, amp2_budget_over_x2_pk  the amplifiers' swing budget against those
+#                 peaks (chip::swing_budget; review C2)
 #   ideal_track_err_fs     the same figure for the ideal loop equations on the same input
 #   held_ratio_min, held_ratio_max  the VDDA current with the trim code held at 1.08 and 1.32 V and
 #                  0 and 70 C, against the trimmed current (R2; this bench runs once a corner, the
@@ -137,6 +140,10 @@ proc mod::main {argv} {
     puts "ivdda_ua = [format %.3f [expr {-1e6 * [spice::fig $figs ivdda_a]}]]"
     puts "x1_pk_vpp = [format %.4f [expr {[spice::fig $figs x1d_max] - [spice::fig $figs x1d_min]}]]"
     puts "x2_pk_vpp = [format %.4f [expr {[spice::fig $figs x2d_max] - [spice::fig $figs x2d_min]}]]"
+    foreach {a x} {amp1 x1 amp2 x2} {
+        set pk [expr {[spice::fig $figs ${x}d_max] - [spice::fig $figs ${x}d_min]}]
+        puts "${a}_budget_over_${x}_pk = [format %.4f [expr {[dict get $::chip::swing_budget $a] / $pk}]]"
+    }
     puts "ideal_track_err_fs = [format %.5f [mod::track_err [mod::ideal $u] $u]]"
     if {$i_trim ne ""} {
         set lo 1e9; set hi 0

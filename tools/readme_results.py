@@ -5,8 +5,8 @@ usage: python3 tools/readme_results.py RUNDIR RUN_NAME [README]
 
 RUNDIR is build/signoff/isldsm of a `signoff run signoff/isldsm.toml`; RUN_NAME says which run
 it was (date, commit, clean clone). The section between the two marker lines of the README is
-replaced by the run's spec/table.md and a paragraph of per-corner figures read from the mod and
-noise benches' command.log. A missing table, run folder or noise or tt figure stops with an
+replaced by the run's spec/table.md, a paragraph of per-corner figures read from the mod and
+noise benches' command.log, and one of the swing budget (the amp and mod benches' ratios). A missing table, run folder or noise or tt figure stops with an
 error; a corner whose mod run printed no figure is written as "none, the run stopped".
 """
 import os
@@ -57,6 +57,22 @@ def section(rundir, run_name):
         else:
             peaks.append(f"none, the run stopped ({corner})")
     mod_tt = mod["tt"]
+
+    # the swing budget (review C2): each amplifier's swing and its integrator's peak, per corner
+    swings = []
+    for corner in CORNERS:
+        amp = figures(os.path.join(spec, "amp", corner, "command.log"))
+        if "amp1_swing_vpp" in amp and "amp2_swing_vpp" in amp:
+            a = f"amp1 {amp['amp1_swing_vpp']:.2f}, amp2 {amp['amp2_swing_vpp']:.2f}"
+        else:
+            a = "amp run stopped"
+        if "x1_pk_vpp" in mod[corner] and "x2_pk_vpp" in mod[corner] and "amp1_swing_vpp" in amp \
+                and "amp2_swing_vpp" in amp:
+            r = (f"swing over peak {amp['amp1_swing_vpp'] / mod[corner]['x1_pk_vpp']:.3f} and "
+                 f"{amp['amp2_swing_vpp'] / mod[corner]['x2_pk_vpp']:.3f}")
+        else:
+            r = "no ratio"
+        swings.append(f"{a} Vpp, {r} ({corner})")
     noise_log = os.path.join(spec, "noise", "tt_temp_70", "command.log")
     noise = figures(noise_log)
 
@@ -82,6 +98,9 @@ def section(rundir, run_name):
         + f"Power at tt, uW: VDDA {need(mod_tt, 'p_vdda_uw', 'mod tt'):.2f}, "
         + f"VDDD {need(mod_tt, 'p_vddd_uw', 'mod tt'):.2f}, "
         + f"references {need(mod_tt, 'p_ref_uw', 'mod tt'):.2f}.",
+        "",
+        "Swing at 6 dB gain loss against the mod run's peaks (x1 for amp1, x2 for amp2; the peaks",
+        "cover the run's 288 cycles, 0.23 of the tone's period): " + "; ".join(swings) + ".",
         "",
         "Noise is an estimate from .noise and the capacitors' kT/C, not a transient noise run",
         "(ngspice has no periodic noise analysis). No figure comes from the model yet.",

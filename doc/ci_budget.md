@@ -49,6 +49,12 @@ trim 1236, noise 70/33, mod 2059, start-up 610) and ended SIGNOFF OPEN with no s
 minutes (mod's longest run 44.1, amp's 29.6, start-up's 12.5, the spec group 78.7) are not CI's
 alone and are not the table above.
 
+Since then the amp bench also measures amp2's swing (review C2): a staircase of x2, a prelude
+and one leg, 95 openloop cycles a corner (about 10 minutes a run at sf_hot with five runs sharing
+the cores, schematic, outside signoff), so an amp run is its trim and 289 openloop cycles; its
+minutes = N went from 50 to 70. The two-leg staircase (155 cycles) gave the same swing within
+0.01 Vpp at tt and sf_hot (notes, amp2's swing).
+
 ## Why the wall time is more than the work over 8 cores
 
 signoff starts the runs in the order of the locked rows. The amp bench (5 runs of about 24
