@@ -41,13 +41,7 @@ proc chip::circuit {code input rst} {
         }
         default { error "chip: unknown input '$input'" }
     }
-    if {$first eq "ideal"} {
-        lappend L "rinp inps x1p 100" "rinn inns x1n 100" "rinpu vcms inp 1k" "rinnu vcms inn 1k"
-    } elseif {$first eq "int1"} {
-        lappend L "rinp inps inp 1k" "rinn inns inn 1k"
-    } else {
-        error "chip: unknown first stage '$first'"
-    }
+    lappend L "rinp inps inp 1k" "rinn inns inn 1k"
     lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
     for {set k 0} {$k < 5} {incr k} {

@@ -12,6 +12,8 @@
 #   retry     a whole-chip run that ngspice stops runs again as the next attempt; stops in every
 #             attempt, or another error, fail
 #   leaf      every leaf bench runs at tt without an error or a failed measure
+#   decks     the whole-chip and open-loop bench circuits build (both first stages of openloop),
+#             and an unknown first stage stops with an error
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source tcl/mod.tcl
@@ -45,6 +47,16 @@ set rc [catch {corner::resolve nokit} msg]
 check corners/nokit [expr {$rc && [string match "unknown corner 'nokit'*" $msg]}] "got: $msg"
 set rc [catch {exec tclsh tcl/trim.tcl nokit 2>@1} msg]
 check corners/trim_nokit [expr {$rc && [string match "*unknown corner 'nokit'*" $msg]}] "got: $msg"
+
+# ---- decks (text only, no simulation: a Tcl error in a bench's circuit would fail every run)
+set rc [catch {chip::circuit 16 {dc 0.1} 5} deck]
+check decks/circuit [expr {!$rc && [string match "*xdut vdda vddd 0 inp inn*isldsm_core*" $deck]}] "got: [string range $deck 0 200]"
+set rc [catch {chip::openloop 16 {dc 0.1} 1 5} deck]
+check decks/openloop_int1 [expr {!$rc && [string match "*rinp inps inp 1k*xi1 inp inn x1p x1n *" $deck]}] "got: [string range $deck 0 200]"
+set rc [catch {chip::openloop 16 {pwl 0 0.36} 1 5 ideal} deck]
+check decks/openloop_ideal [expr {!$rc && [string match "*rinp inps x1p 100*xi1 inp inn x1p_u x1n_u *" $deck]}] "got: [string range $deck 0 200]"
+set rc [catch {chip::openloop 16 {dc 0.1} 1 5 nokit} msg]
+check decks/openloop_bad [expr {$rc && [string match "*unknown first stage 'nokit'*" $msg]}] "got: $msg"
 
 # ---- filters
 set ones {}
