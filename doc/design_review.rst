@@ -39,17 +39,19 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - amp, stab, noise and startup benches print the operating point
    * - R5: the integrators' peaks exceed the amplifiers' planned swing
      - high
-     - Open for amp1 (notes, amp1's swing): its 6 dB-loss swing against x1's peak was 1.09 (tt),
-       1.04 (ss_cold), 1.17 (ff_hot), 0.94 (sf_hot, past the swing), 1.05 (fs_cold) in CI on
-       23a8601 (extracted amp1); three attempts (the common mode up, down, the bias resistors)
-       recorded, none reaches 5 % at sf_hot. amp2's swing now measured (C2).
+     - Open (notes, amp1's swing; amp2's swing): amp1's 6 dB-loss swing against x1's peak is 1.093
+       (tt), 1.043 (ss_cold), 1.174 (ff_hot), 0.943 (sf_hot, past the swing), 1.054 (fs_cold), on
+       the extracted amp1; amp2's against x2's 1.14-1.40 (schematic), but short of the
+       architecture's 1.3 Vpp at four corners (1.04 at sf_hot); CI of 2026-12-25, commit 4fd8776.
+       Three attempts recorded for each amplifier (notes/attempts), none kept.
      - rows x1_peak and x2_peak (mod bench) against amp1_swing_margin and amp2_swing (amp bench),
        at every corner in CI; amp1_swing_margin and amp2_swing on the pending list where unmet
    * - R6: the CI time does not close
      - high
      - Trim as one continuing run, single-device switches, whole-chip options at ngspice's default
        abstol and vntol, trapezoidal where it runs: 121 to 67.7 minutes, SIGNOFF OPEN (CI of
-       2026-12-24, commit ce69b5e; 3.51 s a whole-chip cycle at tt). The issue's 50 minutes is not
+       2026-12-24, commit ce69b5e; 3.51 s a whole-chip cycle at tt); 76.2 minutes with amp2's
+       staircase added (CI of 2026-12-25, commit 4fd8776). The issue's 50 minutes is not
        reached (doc/ci_budget.md).
      - .ci/run prints chip cycles by bench, cycle_cost_s and ci_wall_time_min
    * - S1: swing set by the thresholds, so both integrators clip at ff_hot

@@ -65,7 +65,7 @@ proc amp::staircase {c code} {
     set tm [expr {($rst + 1) * $T + 382e-9}]
     lappend ctl "meas tran op_tail_v find v(xi1.xa.vt) at=$tm" "meas tran op_source_v find vsd at=$tm" \
         "meas tran op_vcmfb_v find v(xi1.xa.vcmfb) at=$tm" "meas tran op_outcm_v find xc at=$tm" ".endc"
-    set figs [spice::run amp_stair/[dict get $c name] $c "$body\n[join $ctl \n]"]
+    set figs [spice::run amp_stair/[dict get $c name] $c "$body\n[join $ctl \n]" {} clocked]
     set legs_xe {}
     set n $rst
     foreach len $legs {
@@ -111,7 +111,7 @@ proc amp::staircase2 {c code} {
         lappend ctl "meas tran x$n find xd at=$tm" "meas tran e$n find ed at=$tm"
     }
     lappend ctl "meas tran op_outcm2_v find xc at=[expr {($rst + 1) * $T + 382e-9}]" ".endc"
-    set figs [spice::run amp2_stair/[dict get $c name] $c "$body\n[join $ctl \n]"]
+    set figs [spice::run amp2_stair/[dict get $c name] $c "$body\n[join $ctl \n]" {} clocked]
     set legs_xe {}
     set n $rst
     foreach len $legs2 {

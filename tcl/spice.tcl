@@ -24,8 +24,14 @@ namespace eval spice {
     # vntol; the tighter abstol and vntol of 'precise' let a trim at ss_cold die at a clock edge
     # (see the note on whole-chip transients). trtol 30, reltol 1e-3 and KLU each stop the whole
     # chip somewhere.
+    # clocked: the amp bench's staircases (amp1's and amp2's), trapezoidal at ngspice's default
+    # abstol, vntol and gmin: at all five corners on the extracted amp1 they gave the gains within
+    # 0.04 dB, the swings within the 10 mV grid and e_step_part_mv within 3 uV of 'precise', in
+    # 15-20 % less time; int1's residue moved by up to 40 % of itself, so it stays 'precise'
+    # (notes, the staircases with trapezoidal integration).
     variable opts [dict create \
-        precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15"]
+        precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15" \
+        clocked ".option method=trap reltol=1e-4"]
     # Whole-chip transients stop now and then with 'Timestep too small' at a clock edge (the
     # comparator's regeneration, the clock generator's input inverter). A stop is fixed by the run's
     # sequence of time points: the same deck stops at the same time point every time. So a run that
