@@ -3,7 +3,7 @@ Design review table
 
 Every finding of the reviews of isldsm: the design review of the plan (R1-R6), the second review of
 the plan (S1-S2), the review of the first landing (C1-C11), and what the runs since then found
-(D1-D5). Severity: high (a row of the specification or CI fails), medium (a figure is wrong or
+(D1-D8). Severity: high (a row of the specification or CI fails), medium (a figure is wrong or
 unmeasured), low (a habit). The figures of each run are in the README's results table and in the
 notes named here; a bench named here runs in CI at every corner of its row unless said otherwise.
 
@@ -42,7 +42,7 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - Open (notes, amp1's swing; amp2's swing): amp1's 6 dB-loss swing against x1's peak is 1.093
        (tt), 1.043 (ss_cold), 1.174 (ff_hot), 0.943 (sf_hot, past the swing), 1.054 (fs_cold), on
        the extracted amp1; amp2's against x2's 1.14-1.40 (schematic), but short of the
-       architecture's 1.3 Vpp at four corners (1.04 at sf_hot); CI of 2026-12-25, commit 4fd8776.
+       architecture's 1.3 Vpp at four corners (1.05 at sf_hot); CI of 2026-12-25, commit d791a3c.
        Three attempts recorded for each amplifier (notes/attempts), none kept.
      - rows x1_peak and x2_peak (mod bench) against amp1_swing_margin and amp2_swing (amp bench),
        at every corner in CI; amp1_swing_margin and amp2_swing on the pending list where unmet
@@ -51,7 +51,8 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - Trim as one continuing run, single-device switches, whole-chip options at ngspice's default
        abstol and vntol, trapezoidal where it runs: 121 to 67.7 minutes, SIGNOFF OPEN (CI of
        2026-12-24, commit ce69b5e; 3.51 s a whole-chip cycle at tt); 76.2 minutes with amp2's
-       staircase added (CI of 2026-12-25, commit 4fd8776). The issue's 50 minutes is not
+       staircase added (commit 4fd8776), 72.0 with the staircases trapezoidal (CI of 2026-12-25,
+       commit d791a3c). The issue's 50 minutes is not
        reached (doc/ci_budget.md).
      - .ci/run prints chip cycles by bench, cycle_cost_s and ci_wall_time_min
    * - S1: swing set by the thresholds, so both integrators clip at ff_hot
@@ -176,6 +177,18 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - Three PMOS units at VREFP (158-367 Ohm against 180-340 Ohm for the NMOS); found when the PH2
        refresh no longer hid it (int1_residual 0.108 % to 0.057 % at ff_hot, schematic).
      - amp bench, int1_residual (notes, the level-shift refresh)
+   * - D7: every chip run in CI on fa4b71c ended at a Tcl error (amp2's staircase edit reached
+       the whole chip's bench circuit)
+     - high
+     - chip::circuit restored; tests build the chip and open-loop decks (notes, a bench edit
+       that stopped every chip run).
+     - make test, decks/*
+   * - D8: int1_residual moves by up to 40 % of itself between gear at tight tolerances and
+       trapezoidal at ngspice's defaults (0.082 against 0.090 % at ff_hot, extracted amp1)
+     - medium
+     - Open: the residue stays on gear at tight tolerances, as in every CI run; which reading is
+       nearer the circuit is not settled (notes, the staircases with trapezoidal integration).
+     - amp bench, int1_residual
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium

@@ -27,7 +27,7 @@ namespace eval spice {
     # clocked: the amp bench's staircases (amp1's and amp2's), trapezoidal at ngspice's default
     # abstol, vntol and gmin: at all five corners on the extracted amp1 they gave the gains within
     # 0.04 dB, the swings within the 10 mV grid and e_step_part_mv within 3 uV of 'precise', in
-    # 15-20 % less time; int1's residue moved by up to 40 % of itself, so it stays 'precise'
+    # 15-26 % less time; int1's residue moved by up to 40 % of itself, so it stays 'precise'
     # (notes, the staircases with trapezoidal integration).
     variable opts [dict create \
         precise ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 gmin=1e-15" \

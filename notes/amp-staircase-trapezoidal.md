@@ -21,8 +21,10 @@ sf_hot (its figures equal CI's).
 | op_outcm2_v, op_tail_v | 0.1 mV |
 | int1_residual_pct | 0.0365 to 0.0454 (tt), 0.0534 to 0.0365 (ss_cold), 0.0820 to 0.0898 (ff_hot), 0.0629 to 0.0759 (sf_hot), 0.0373 to 0.0514 (fs_cold) |
 
-Time of the two staircases together: 1036 against 1278 s (tt), 1016 against 1263 s (ss_cold),
-1055 against 1241 s (sf_hot): 15-20 % less, about 4 minutes an amp run.
+Time of amp1's staircase: 645 against 872 s (tt), 632 against 829 s (ss_cold), 649 against 776 s
+(sf_hot), 16-26 % less; both staircases at sf_hot, where the unchanged bench ran to its end:
+1055 against 1241 s, 15 % less, about 3 minutes an amp run. (The unchanged runs at tt and
+ss_cold were stopped in amp2's staircase to leave the machine to CI.)
 
 ## Decision
 The staircases run trapezoidal (spice.tcl's 'clocked' options); the residue stays 'precise'. The
