@@ -138,10 +138,9 @@ proc mod::main {argv} {
         set p [expr {$p + $w}]
     }
     puts "ivdda_ua = [format %.3f [expr {-1e6 * [spice::fig $figs ivdda_a]}]]"
-    puts "x1_pk_vpp = [format %.4f [expr {[spice::fig $figs x1d_max] - [spice::fig $figs x1d_min]}]]"
-    puts "x2_pk_vpp = [format %.4f [expr {[spice::fig $figs x2d_max] - [spice::fig $figs x2d_min]}]]"
     foreach {a x} {amp1 x1 amp2 x2} {
         set pk [expr {[spice::fig $figs ${x}d_max] - [spice::fig $figs ${x}d_min]}]
+        puts "${x}_pk_vpp = [format %.4f $pk]"
         puts "${a}_budget_over_${x}_pk = [format %.4f [expr {[dict get $::chip::swing_budget $a] / $pk}]]"
     }
     puts "ideal_track_err_fs = [format %.5f [mod::track_err [mod::ideal $u] $u]]"

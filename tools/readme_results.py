@@ -62,17 +62,17 @@ def section(rundir, run_name):
     swings = []
     for corner in CORNERS:
         amp = figures(os.path.join(spec, "amp", corner, "command.log"))
-        if "amp1_swing_vpp" in amp and "amp2_swing_vpp" in amp:
-            a = f"amp1 {amp['amp1_swing_vpp']:.2f}, amp2 {amp['amp2_swing_vpp']:.2f}"
-        else:
-            a = "amp run stopped"
-        if "x1_pk_vpp" in mod[corner] and "x2_pk_vpp" in mod[corner] and "amp1_swing_vpp" in amp \
-                and "amp2_swing_vpp" in amp:
-            r = (f"swing over peak {amp['amp1_swing_vpp'] / mod[corner]['x1_pk_vpp']:.3f} and "
-                 f"{amp['amp2_swing_vpp'] / mod[corner]['x2_pk_vpp']:.3f}")
+        if "amp1_swing_vpp" not in amp or "amp2_swing_vpp" not in amp:
+            swings.append(f"amp run stopped, no ratio ({corner})")
+            continue
+        a = f"amp1 {amp['amp1_swing_vpp']:.2f}, amp2 {amp['amp2_swing_vpp']:.2f} Vpp"
+        m = mod[corner]
+        if "x1_pk_vpp" in m and "x2_pk_vpp" in m:
+            r = (f"swing over peak {amp['amp1_swing_vpp'] / m['x1_pk_vpp']:.3f} and "
+                 f"{amp['amp2_swing_vpp'] / m['x2_pk_vpp']:.3f}")
         else:
             r = "no ratio"
-        swings.append(f"{a} Vpp, {r} ({corner})")
+        swings.append(f"{a}, {r} ({corner})")
     noise_log = os.path.join(spec, "noise", "tt_temp_70", "command.log")
     noise = figures(noise_log)
 
