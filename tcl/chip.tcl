@@ -138,7 +138,7 @@ proc chip::openloop {code input bit rst {first int1}} {
         set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
         lappend L "vc$k code$k 0 $v"
     }
-    lappend L "xbias ib1 ib2 ib3 vdda 0 isldsm_bias"
+    lappend L "xbias ib1 ib2 ib3 code0 code1 code2 code3 code4 vdda 0 isldsm_bias"
     lappend L "xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckc vddd 0 isldsm_clkgen"
     set o1 [expr {$first eq "int1" ? "x1p x1n" : "x1p_u x1n_u"}]
     lappend L "xi1 inp inn $o1 vcm vrefp vrefn ib1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ea eab eb ebb rst code0 code1 code2 code3 code4 vdda vddd 0 isldsm_int1"

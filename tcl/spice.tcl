@@ -105,6 +105,23 @@ proc spice::cells {} {
     return [join $lines \n]
 }
 
+# The text of the leaf netlists that a run includes (spice::cells): signoff's, or build/netlist's.
+proc spice::cells_text {} {
+    variable root
+    if {[spice::under_signoff]} {
+        set files [list $::env(SIGNOFF_NETLIST)]
+    } else {
+        set files [lsort [glob -nocomplain [file join $root build netlist *.spice]]]
+    }
+    set text {}
+    foreach f $files {
+        if {![file readable $f]} { error "spice: the netlist $f is missing" }
+        append text [spice::slurp $f] \n
+    }
+    if {[string trim $text] eq ""} { error "spice: no leaf netlists to read" }
+    return $text
+}
+
 # The SPICE levels above the leaves (hand-written), always from spice/.
 proc spice::levels {} {
     variable root
