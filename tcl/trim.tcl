@@ -142,15 +142,15 @@ proc trim::tail_devices {text cell} {
     return $devs
 }
 
-# The tail current (A, into vt's devices) of the amplifier at instance path, as an expression.
+# The tail current (A) of the amplifier at instance path, as an expression. The model reports a
+# device's current with its own choice of drain, so each device counts by its magnitude: a tail
+# device conducts from vt to VSS only.
 proc trim::tail_expr {path devs} {
     set e {}
     foreach d $devs {
-        lassign $d name sign
-        lappend e [expr {$sign > 0 ? "+" : "-"}] "@n.$path.$name.nsg13_lv_nmos\[ids\]"
+        lappend e "abs(@n.$path.[lindex $d 0].nsg13_lv_nmos\[ids\])"
     }
-    if {[lindex $e 0] eq "+"} { set e [lrange $e 1 end] }
-    return [join $e " "]
+    return [join $e " + "]
 }
 
 # The trim's windows read both amplifiers' tail currents too, from the leaf netlists of the run.

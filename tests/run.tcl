@@ -170,7 +170,7 @@ append nl "X2 VSS VSS VSS VSS sg13_lv_nmos w=2u\nX3 vt g0 VSS VDDA sg13_lv_pmos 
 set rc [catch {trim::tail_devices $nl isldsm_amp1} devs]
 check tails/devices [expr {!$rc && $devs eq {{x0 1} {x1 -1}}}] "got: $devs"
 set e [trim::tail_expr xdut.xi1.xa {{x1 -1} {x0 1}}]
-check tails/expr [expr {$e eq {- @n.xdut.xi1.xa.x1.nsg13_lv_nmos[ids] + @n.xdut.xi1.xa.x0.nsg13_lv_nmos[ids]}}] "got: $e"
+check tails/expr [expr {$e eq {abs(@n.xdut.xi1.xa.x1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xi1.xa.x0.nsg13_lv_nmos[ids])}}] "got: $e"
 set rc [catch {trim::tail_devices $nl isldsm_amp2} msg]
 check tails/no_cell [expr {$rc && [string match "*0 subcircuits isldsm_amp2*" $msg]}] "a missing amplifier gave: $msg"
 set rc [catch {trim::tail_devices ".subckt isldsm_amp1 a\nX1 vt g VSS VSS sg13_lv_pmos\n.ends" isldsm_amp1} msg]
