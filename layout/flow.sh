@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# flow.sh [draw | drc lvs pex] -- make layout: draws isldsm_amp1 in Magic, then KLayout DRC, netgen LVS
-# against the xschem netlist and a capacitance-only extraction (all three unless named; "draw" alone
-# stops after the GDS). Everything goes to build/layout.
+# flow.sh [draw | drc lvs pex merge] -- make layout: draws isldsm_amp1 in Magic, then KLayout DRC,
+# netgen LVS against the xschem netlist, a capacitance-only extraction, and that extraction with its
+# parallel fingers merged, matched again by netgen (all four unless named; "draw" alone stops after the
+# GDS; merge needs pex). Everything goes to build/layout.
 set -euo pipefail
 cell=isldsm_amp1
 out=build/layout
@@ -81,13 +82,34 @@ pex() {
          END { printf "extracted capacitance: %.1f fF in %d capacitors\n", total, count }' $out/${cell}_pex.spice
 }
 
-checks=${*:-drc lvs pex}
+# the extraction with parallel fingers merged (merge.py), which signoff simulates (its 'extracted'):
+# matched by netgen against the schematic, whose net and device names it then takes
+merge() {
+    [ -s $out/${cell}_pex.spice ] || { echo "flow.sh: merge needs the pex step's $out/${cell}_pex.spice" >&2; return 1; }
+    python3 "$here/test_merge.py" > $out/test_merge.log 2>&1 || { echo "flow.sh: merge.py fails its tests, see $out/test_merge.log" >&2; return 1; }
+    python3 "$here/merge.py" devices $out/${cell}_pex.spice $out/${cell}_schematic.spice $out/${cell}_merged_devices.spice
+    cat > $out/netgen_merged.tcl <<EOF
+lvs "${cell}_merged_devices.spice $cell" "${cell}_schematic.spice $cell" $here/netgen.tcl lvs_merged.report
+print
+quit
+EOF
+    (cd $out && netgen -batch source netgen_merged.tcl > netgen_merged.log 2>&1) || true
+    if ! grep -q "^Final result: Circuits match uniquely" $out/lvs_merged.report 2>/dev/null \
+        || grep -qi "property errors" $out/lvs_merged.report; then
+        echo "flow.sh: the merged extraction does not match the schematic, see $out/lvs_merged.report" >&2
+        return 1
+    fi
+    python3 "$here/merge.py" named $out/${cell}_pex.spice $out/${cell}_schematic.spice $out/netgen_merged.log \
+        $out/${cell}_merged.spice
+}
+
+checks=${*:-drc lvs pex merge}
 [ "$checks" = draw ] && checks=
 step schematic schematic
 step draw draw
 for check in $checks; do
     case $check in
-        drc|lvs|pex) step $check $check ;;
-        *) echo "flow.sh: no step $check (draw, drc, lvs, pex)" >&2; exit 2 ;;
+        drc|lvs|pex|merge) step $check $check ;;
+        *) echo "flow.sh: no step $check (draw, drc, lvs, pex, merge)" >&2; exit 2 ;;
     esac
 done

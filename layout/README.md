@@ -10,33 +10,65 @@ procedures of libs.tech/magic). `make layout` runs flow.sh, which writes everyth
 | draw | Magic, then finish_gds.py | isldsm_amp1.gds, with EXTBlock and nSD added over the rhigh bodies |
 | drc | KLayout, the kit's run_drc.py, one thread, density off | drc/, the error count |
 | lvs | Magic extraction, netgen with the kit's setup (netgen.tcl) | lvs.report |
-| pex | Magic, capacitance only | isldsm_amp1_pex.spice, the total capacitance |
+| pex | Magic on the flattened cell, capacitance only | isldsm_amp1_pex.spice, the total capacitance |
+| merge | merge.py (tested first by test_merge.py), netgen | isldsm_amp1_merged.spice: the pex netlist with parallel fingers merged, matched against the schematic and named as it |
 
-`layout/flow.sh draw` stops after the GDS. doc/isldsm_amp1_layout.png is drawn from the GDS by
-doc/isldsm_amp1_layout.py. signoff/isldsm_amp1.toml signs the drawing off: the kit's DRC, LVS, and
-the amp1_cm row (benches/amp1_cm.sp) on the extracted netlist at the five corners.
+`layout/flow.sh draw` stops after the GDS; `layout/flow.sh pex merge` extracts and merges again
+(every run empties build/layout first, so none while signoff reads it). doc/isldsm_amp1_layout.png
+is drawn from the GDS by doc/isldsm_amp1_layout.py. signoff/isldsm_amp1.toml signs the drawing off:
+the kit's DRC, LVS, and the amp1_cm row (benches/amp1_cm.sp) on the merged extraction at the five
+corners; signoff/isldsm.toml simulates the same netlist for amp1 in every bench (the key
+`extracted` in both).
+
+## The merged extraction
+
+Magic writes each finger of a multi-finger device, each tail unit and each dummy as a MOS of its
+own (143 in amp1 against 83 in its schematic). merge.py makes one device of the MOS that share
+model, l, finger width, gate, bulk and the two nets of drain and source: w summed, ng the count of
+fingers, ad, as, pd and ps summed with each finger turned to the group's drain, pre_layout=0 (the
+wiring is extracted). A finger keeps its drawn width, so the model's width effects stay; merging
+without ng (one wide finger) moved the VDDA current by 4 % (kit notes, where a whole-chip cycle
+goes). A MOS with every terminal on one net (a shorted dummy) is dropped. Capacitors, resistors and MIM capacitors stay as
+Magic found them; a net that only capacitors touch gets 1e15 ohm to ground, as in signoff's own
+extraction. netgen then matches the merged devices against the schematic with the kit's setup
+(netgen.tcl), and merge.py takes the schematic's net and device names from netgen's classes; an
+unmatched or ambiguous class, an unknown element or a garbled value stops the flow. Fingers drawn
+otherwise than the schematic's ng are listed, not refused: ng follows the drawing. signoff checks
+the netlist again (its match, and at least half of its own extraction's capacitance).
+
+Magic's own `ext2spice merge` does not serve: it writes one finger with M = the count and that
+finger's junctions for all, and keeps the dummies (notes, Magic's own merge of parallel devices).
+The pex extraction runs on the flattened cell, since on the hierarchy of generated devices Magic
+put a net's whole junction area on one device (notes, the extraction's junctions on one device).
 
 ## Results
 
-From `make layout` and `signoff run signoff/isldsm_amp1.toml -j 1` (2026-12-24, after the tail's
-VBN diode became the replica inverter MB and MBP, see notes/amp-tail-replica.md; the drawing before
-it, 2026-12-23, in brackets):
+From `make layout` and `signoff run signoff/isldsm_amp1.toml -j 1` on 2026-12-25 (drawing of
+f9935bd; amp1_cm on the merged extraction, notes, amp1's extraction with parallel fingers merged).
+In brackets, 2026-12-24 (after the tail's VBN diode became the replica inverter MB and MBP, notes,
+the tail replica), on signoff's extraction and the hierarchical pex:
 
 | figure | value |
 |---|---|
 | cell | 127.60 x 64.88 um (8279 um2) |
 | DRC (kit deck, main and maximal rule sets, density off) | 0 errors |
-| LVS (netgen; signoff's match too) | match: 94 devices, 52 nets after merging parallel fingers and series segments (93, 51) |
-| wiring capacitance, signoff's extraction (isldsm_amp1.wiring_fF) | 620.4 fF (600.9) |
-| total capacitance, the flow's extraction | 597.9 fF in 712 capacitors (577.5 in 682) |
-| amp1_cm.cm_err_mv, extracted layout | 0.27-5.30 mV over the five corners, worst at ff_hot (limit 30) (0.28-5.35) |
+| LVS (netgen; signoff's match too) | match: 94 devices, 52 nets after merging parallel fingers and series segments |
+| the flow's extraction (pex, flattened) | 633.1 fF in 718 capacitors (597.9 fF in 712, hierarchical) |
+| the merged extraction (merge) | 83 MOS of 143 as drawn (9 shorted dummies dropped), 8 MIM, 8 rhigh segments, 633.1 fF in 633 capacitors |
+| wiring capacitance that signoff reads (isldsm_amp1.wiring_fF) | 633.1 fF, the same as its own extraction's (620.4) |
+| amp1_cm.cm_err_mv, extracted layout | 0.58-4.52 mV over the five corners, worst at ff_hot (limit 30) (0.27-5.30) |
 | the same on the schematic | 0.71-2.83 mV, worst at ff_hot (2026-12-23, not run again) |
-| amp1_cm.out_dm_mv, extracted layout | 2.19-2.43 mV (the same; schematic: below 0.001 mV) |
+| amp1_cm.out_dm_mv, extracted layout | 0.72-1.78 mV (2.19-2.43; schematic: below 0.001 mV) |
 
-Times on one thread: draw 1 s, DRC 19-29 s, LVS 1 s, extraction 3 s; the amp1_cm deck takes 14 s a
-corner on the schematic and 27 s on the extraction. The whole modulator's start-up deck at tt ran
-14.9 minutes with amp1 extracted against 13.2 minutes on the schematic (settle_us 10.66 against
-13.01).
+At tt with code 16 the amp bench gave the same figures on both extractions (amp1_gain_db 50.264
+merged against 50.274, swing 1.27 Vpp both, phase margins within 1.7 deg), and a whole-chip cycle
+cost 3.37 s against 3.89 s side by side (tcl/cycle_cost.tcl tt) with the VDDA current within
+0.002 % (notes, amp1's extraction with parallel fingers merged).
+
+Times on one thread: draw 1 s, DRC 19-29 s, LVS 1 s, extraction 1-3 s, merge 1 s; the amp1_cm deck
+takes 14 s a corner on the schematic and 18-26 s on the merged extraction. The whole modulator's
+start-up deck at tt ran 14.9 minutes with amp1 extracted (signoff's) against 13.2 minutes on the
+schematic (settle_us 10.66 against 13.01; 2026-12-24).
 
 ## Floorplan
 
