@@ -126,8 +126,12 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        level-shift refresh)
    * - C10: the trim holds the supply, not the amplifiers
      - medium
-     - Open; listed (amp_tail_trim).
-     - none yet
+     - The bias core's outputs are binary arrays on the trim code (base 12 and 1-16 units), so the
+       replicas and the preamplifier scale with the tails; amp2's replica NMOS in the tail's 1u
+       fingers (notes, the trim's tail current). Nominal, schematic: tails within +6.6 / -2.6 %
+       (ss_cold, ff_hot), against +11.7 / -12.8 % before; 8.8 % worst of four samples at ss_cold.
+     - trim bench, tail_trim (tail_err_pct, each amplifier's tail from its devices) at every corner
+       and sample
    * - C11: the static gain hides a larger dynamic error
      - medium
      - With C4: the memory cut by six; amp1_gain_db 50.5 at tt where the PH1 refresh gave 45.3

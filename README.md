@@ -5,7 +5,10 @@ switched-capacitor delta-sigma modulator for a 10 kHz audio band, clocked at 2.5
 Its two integrators use fully differential inverter amplifiers whose source PMOS and tail NMOS sit
 in subthreshold; the tail is a 5-bit binary array on an always-on base, set once by a production
 trim at 1.2 V and 27 C and held over 1.08-1.32 V and 0-70 C. A subthreshold beta-multiplier biases
-the amplifiers' replica inverters, so the held current follows a resistor and not the supply.
+the amplifiers' replica inverters, so the held current follows a resistor and not the supply. The
+same code scales the bias core's outputs, so the replicas and the preamplifier follow the trim with
+the tails, and the trim holds the amplifiers' tails, not only the supply current (notes, the trim's
+tail current).
 
 The whole modulator runs on transistors at every corner, with a bench behind every transistor row
 of the specification; amp1 is drawn (layout/, Magic with the kit's generators) and every bench
