@@ -78,6 +78,8 @@ def analyse(x, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, signal_bin=None, window=black
     excluded = set(range(0, LOBE + 1)) | set(lobe(signal_bin))
     counted = np.array([k for k in band if k not in excluded])
     signal = power[lobe(signal_bin)].sum()
+    if signal <= 1e-20 * power.sum():
+        raise SpectrumError("no tone in the band (a stuck bitstream?)")
 
     # excluded band bins are taken at the counted bins' mean density
     noise = power[counted].sum() * len(band) / len(counted)

@@ -171,11 +171,16 @@ with tempfile.TemporaryDirectory() as tmp:
         check(f"file/polarity_{'positive' if sign > 0 else 'negative'}", abs(mean - 0.25 * sign) < 0.002,
               f"mean_fs {mean} for an input of mean {0.25 * sign}")
 
+    stuck = os.path.join(tmp, "stuck.txt")
+    with open(stuck, "w") as fh:
+        fh.write("1\n" * POINTS)
+
     for name, path, message in (
             ("missing", os.path.join(tmp, "none.txt"), "no bitstream file"),
             ("empty", os.path.join(CASES, "empty.txt"), "is empty"),
             ("short", os.path.join(CASES, "short.txt"), "holds 100 bits, not 65536"),
             ("long", long_file, "holds 65537 bits, not 65536"),
+            ("stuck", stuck, "no tone in the band"),
             ("garbled_digit", os.path.join(CASES, "garbled_digit.txt"), "line 3: '2' is not 0 or 1"),
             ("garbled_blank", os.path.join(CASES, "garbled_blank.txt"), "line 3: '' is not 0 or 1"),
             ("garbled_fraction", os.path.join(CASES, "garbled_fraction.txt"), "line 3: '0.5' is not 0 or 1"),
