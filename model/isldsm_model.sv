@@ -20,7 +20,7 @@ module isldsm_model (
     localparam real NOISE_SPREAD = $sqrt(2.56e6 / (2.0 * (10.0e3 - 20.0)));
     localparam logic [63:0] NOISE_SEED = 64'd1729;
 
-    localparam int ROWS = 64;
+    localparam int ROWS = 256;
     localparam int GRID_HALF = 200;
     localparam real GRID_STEP = 0.01;
     localparam real NO_LIMIT = 1.0e9;

@@ -48,7 +48,7 @@ code port stops the run with a message.
 |---|---|---|---|
 | code | code | trim code the tables were made at | trim bench |
 | gain1, gain2 | A (dB) | summing-node error -x/A: leak and gain error of each integrator | amp bench: amp1_gain_db, amp2_gain_db |
-| gaintable1, gaintable2 | x (V), A (dB), a row a point, x rising | error beyond -x/A(0) from the incremental gain against the output, integrated | amp bench: staircase of each amplifier |
+| gaintable1, gaintable2 | x (V), A (dB), a row a point, x rising, at most 256 rows | error beyond -x/A(0) from the incremental gain against the output, integrated | amp bench: staircase of each amplifier |
 | memory1 | pole, weight (mV/V) | m[n] = pole m[n-1] - weight dx1[n], added to int1's error | amp bench: level-shift memory (design review, E3) |
 | swing1, swing2 | low, high (V) | each integrator's state clipped | amp bench: swing_lo_v, swing_hi_v; swing2_lo_v, swing2_hi_v |
 | settle1 | start (V), step (V), residue (%) | int1's step shortened by the residue, bilinear over a grid of starts and steps | amp bench: int1 steps (R1, E2) |
