@@ -11,6 +11,7 @@
 #   make signoff            signoff run on each configuration in signoff/
 #   make layout             amp1 drawn in Magic, then DRC, LVS and capacitance-only extraction (build/layout)
 #   make results RUN=".."   the README's results section from the last sign-off run in build/
+#   make model PARAMS=F     the real-number model on parameter file F: SNDR, SFDR, THD, DC means
 # CORNER takes a corner of the limits (tt ss_cold ff_hot sf_hot fs_cold) or its process (tt ss ff sf fs).
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
@@ -56,6 +57,8 @@ crossings: netlist
 
 test: netlist
 	tclsh tests/run.tcl
+	python3 tools/test_spectrum.py
+	tclsh model/test_model.tcl
 
 # the README's results section from the last sign-off run in build/ (RUN names that run)
 results:
@@ -68,7 +71,13 @@ signoff: netlist layout
 layout: build/netlist/isldsm_amp1.spice
 	layout/flow.sh
 
-model flow:
+# the real-number model on a parameter file (tests/cases/model/ has examples); a corner's file from
+# CI's block results is not built yet (listed in signoff/pending)
+model:
+	@test -n "$(PARAMS)" || { echo "make model: give PARAMS=FILE (a corner's parameter file from its block results is not built yet)" >&2; exit 2; }
+	tclsh model/run.tcl $(PARAMS)
+
+flow:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
