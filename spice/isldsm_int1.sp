@@ -1,37 +1,23 @@
-* isldsm_int1 -- first integrator: Cs1 = 0.75 pF, Ci1 = 1.875 pF per side (0.4), amp1, sampling and
-* DAC switches. Delaying, single sampling (the architecture, Loop and Timing):
-*   PH1D  bottom plates of Cs1 take the input (INP on the P side)        PH1  top plates at VICM
-*   PH2D  bottom plates to the references by the DAC enables             PH2  top plates to the
-*         (EA: P side to VREFP, N side to VREFN; EB the opposite)              summing nodes
-*   so X1P - X1N moves by 0.4 (u - v) each PH2. The summing node sp_p (amp INP) feeds back from
-*   the amplifier's OUTN, so X1P = amp OUTN and X1N = amp OUTP.
-*   RST closes an NMOS switch (isldsm_swn: a reset has time) from each summing
-*   node to VICM and from each output to VCM: each Ci1 then
-*   holds VCM - VICM, the input and output common modes of the split-biased inverter.
-* Unit capacitor: cap_cmim 9u x 9u (about 125 fF): Cs1 = 6 units, Ci1 = 15 units, exact 0.4.
-* Switches (tb_tg, Ron x C <= 4 ns with the 1 kOhm source on Cs1 at ss_cold): the inputs anywhere in
-* the range, two isldsm_tg in parallel (repeated instances: ngspice can drop an m= on a subcircuit);
-* the top plates and summing nodes at VICM (0.31-0.40 V) and VREFN, a single NMOS (isldsm_swn);
-* VREFP, three PMOS units (isldsm_swp, repeated instances) in parallel, so that the two reference
-* paths have the same on-resistance (one NMOS at VREFN 180-340 Ohm, one PMOS at VREFP 2.3-3.8 times
-* that over the corners; three PMOS 158-367 Ohm). When PH2 opens the top-plate switch, its channel
-* charge splits between the summing node and Cs1, whose bottom plate still sits on its reference
-* through that path: with one PMOS unit the split differed by side, and a charge of about 0.8 fC
-* differential, signed by BIT, moved x1 by -0.43 mV in PH1 at ff_hot (notes/noise-refresh-term.md).
-* Wire loads are estimates (a few fF a node), marked CW.
+* isldsm_int1 -- first integrator, x1 += 0.4 (u - v): Cs1 = 0.75 pF, Ci1 = 1.875 pF a side, amp1
+* the summing node sp_p feeds back from amp1's OUTN, so X1P is amp1's OUTN and X1N its OUTP
 .subckt isldsm_int1 INP INN X1P X1N VCM VREFP VREFN IBIAS PH1 PH1B PH1D PH1DB PH2 PH2B
 + PH2D PH2DB EA EAB EB EBB RST CODE0 CODE1 CODE2 CODE3 CODE4 VDDA VDDD VSS
 * ---- P side
+* input switches: two transmission gates in parallel (repeated instances), Ron x C <= 4 ns at ss_cold
 XSIPA INP   bp_p PH1D PH1DB VDDD VSS isldsm_tg
 XSIPB INP   bp_p PH1D PH1DB VDDD VSS isldsm_tg
+* three PMOS units at VREFP against one NMOS at VREFN: equal reference paths, so the top-plate
+* switch's charge splits alike on both sides when PH2 opens (one unit moved x1 by -0.43 mV at ff_hot)
 XSRPA VREFP bp_p EAB  VDDD isldsm_swp
 XSRPC VREFP bp_p EAB  VDDD isldsm_swp
 XSRPD VREFP bp_p EAB  VDDD isldsm_swp
 XSRPB VREFN bp_p EB   VSS  isldsm_swn
+* unit 9u x 9u (about 125 fF): Cs1 6 units, Ci1 15, exactly 0.4
 XCSP  bp_p tp_p cap_cmim w=9e-6 l=9e-6 m=6
 XSTP1 tp_p vicm PH1 VSS isldsm_swn
 XSTP2 tp_p sp_p PH2 VSS isldsm_swn
 XCIP  sp_p X1P cap_cmim w=9e-6 l=9e-6 m=15
+* reset: each Ci1 holds VCM - VICM, the split-biased inverter's output and input common modes
 XSZP1 sp_p vicm RST VSS isldsm_swn
 XSZP2 X1P  VCM  RST VSS isldsm_swn
 * ---- N side

@@ -1,23 +1,12 @@
-# trim.tcl -- the production trim of isldsm (the architecture, Production trim): the tester
-# procedure, run on the whole modulator at 1.2 V and 27 C with INP = INN = VCM and CLK running.
-# One continuing transient a search: the code pins are changed between windows, as a tester writes
-# the trim register while the clock runs, so no trial starts again from RST.
-#
-#   trim::settle H         the settling test: 4-cycle averages of the VDDA current from the moment
-#                          the code was applied, until two successive ones agree within 0.25 % (the
-#                          later is the current); more than 64 cycles at one code is an error
-#   trim::search C         5-bit successive approximation towards the target from code 16, then the
-#                          better of the final code and its upper neighbour; returns a dict
-#   trim::measure_current C CODE   the same test at one code, in a run of its own (the held grid)
-#
-# The target is the typical current at the nominal code 16 (TARGET_UA below), a constant of the
-# product that the tester holds. A search that ends at code 0 or 31 is saturated.
+# trim.tcl -- the production trim: a 5-bit search of the code for the typical VDDA current
+# one continuing transient a search, the code pins altered between windows as a tester writes the
+# register with the clock running; no trial starts again from RST
 
 source [file join [file dirname [info script]] chip.tcl]
 
 namespace eval trim {
-    # VDDA current of the typical corner at code 16, 1.2 V, 27 C (schematic, `make trim CORNER=tt`
-    # at nominal mismatch; the run's figure i16_ua).
+    # VDDA current of the typical corner at code 16, 1.2 V, 27 C (schematic, nominal mismatch; the
+    # first window at code 16 of `make trim CORNER=tt`, 2026-12-25, with the bias core on the code)
     variable TARGET_UA 15.38
     variable rst 2              ;# cycles of RST before the first window
     # After a code step the current relaxes with the CMFB's time constant (about 8 cycles, tt);
@@ -28,8 +17,7 @@ namespace eval trim {
     variable agree 0.0025       ;# two successive windows within 0.25 %
     variable max_cycles 64
     # each amplifier's tail current at the typical corner, code 16, 1.2 V, 27 C (schematic, nominal
-    # mismatch; `make trim CORNER=tt`, figures tail1_ua and tail2_ua), the values that the trimmed
-    # tails are held to
+    # mismatch; tail1_ua and tail2_ua of `make trim CORNER=tt`), the values the trimmed tails are held to
     variable TAIL_TYP_UA {amp1 6.347 amp2 3.197}
     # the amplifiers whose tail currents every window reads, as {name expression}: set by
     # trim::read_tails (the trim bench); empty, the windows read the VDDA current alone

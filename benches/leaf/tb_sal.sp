@@ -1,13 +1,5 @@
-* tb_sal -- isldsm_sal: decision time for +50 uV and -50 uV at its input, sign both ways, energy.
-* Conditions: the corner's vddd on VDDD (the latch alone on its own source), vdd on the preamp.
-* The input common mode is the one the preamp gives: a real isldsm_preamp (inputs at VCM through
-* 1 kOhm, IBIAS 0.5 uA) drives the latch through bench sources of +-25 uV in series with each output,
-* so kickback meets the preamp's real output impedance. CLK: 2.56 MHz from a 1 ns-edge source through
-* 200 Ohm, high 150 ns of each 390.625 ns. Load: isldsm_srlatch with 80 fF on Q and on QB.
-* Cycle 1: +50 uV (expect OUTN low, OUTP high, Q = 1); cycle 2: -50 uV (OUTP low, OUTN high, Q = 0).
-* Answers the architecture row isldsm_sal: decides 50 uV within 60 ns at ss_cold. Dynamic only.
-* Figures: tdec_pos_ns, tdec_neg_ns (CLK 50% to the falling output at 50%), tq_pos_ns, tq_neg_ns
-* (CLK to Q), e_dec_fj (VDDD charge x vddd over one full cycle), i_vddd_idle_na (reset phase).
+* tb_sal -- isldsm_sal: decision time for +50 and -50 uV at its input, both signs, energy a decision
+* the latch is driven through a real isldsm_preamp, so its kickback meets the preamp's output impedance
 
 vdda vdda 0 {vdd}
 vbias vbias 0 {vdd}
