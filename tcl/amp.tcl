@@ -15,8 +15,17 @@
 #                  from an ideal source, one leg up after a prelude)
 #   amp1_swing_over_x1_budget, amp2_swing_over_x2_budget  each swing against the peak that the
 #                  swing budget allows its integrator (chip::swing_budget; review C2)
-#   int1_residual_pct  the residue at the end of PH2 after a 1.5 FS step (u - v = 0.75 V), against
-#                  x1 at the end of the following PH1, in % of the step (R1)
+#   int1_residual_pct  the worst residue over six 1.5 FS steps (u - v = +-0.75 V, x1 moves about
+#                  0.3 V) from x1 = -0.25, 0 and +0.25 V in both directions (review E2): x1 at the
+#                  end of PH2 against x1 at the end of the following PH1, in % of the step (R1), as
+#                  amp::residual reads one step; one transient (amp::residues), a table line each:
+#                  residue: start_v, step_v, residue_pct, residue_mv (signed, end of PH1 less end
+#                  of PH2) and hold_drift_pct (the same reading in the hold cycle before the step)
+#   int1_start_v, int1_step_v  the start and the step of the worst
+#   amp1_mem_pole, amp1_mem_weight_mv_per_v, amp1_fit_gain_db, amp1_fit_offset_mv,
+#   amp1_fit_rms_uv  the level-shift memory (review E3), fitted to the summing-node error at the
+#                  end of each PH2 of the same transient: e = e0 - x1/A + m, m[n] = p m[n-1] -
+#                  w (x1[n] - x1[n-1]) (amp::memory_fit), on the cycles with |x1| <= 0.4 V
 #   the four phase margins, from tcl/stab.tcl (stab::margins)
 # and prints the operating point beside them (R4): tail drop, source drop, CMFB node, output CM.
 
@@ -212,6 +221,231 @@ proc amp::residual {c code} {
     return [list [expr {100.0 * abs($xc - $xb) / abs($stepv)}] $stepv]
 }
 
+# E2 and E3: six 1.5 FS steps of x1 in one open-loop transient, with the residual's options and
+# readings. From x1 = 0 after RST up (the step of amp::residual, cycle rst), then back to 0 and
+# down, then from -0.25 V down and up, then from +0.25 V up and down; each start is reached by one
+# or two moves and held for hold cycles (u = v), so that the memory of a move (pole about 0.64 a
+# cycle) is down to about 7 % when the step comes. Each cycle's u - v (V differential; x1 moves
+# 0.4 of it) comes in with BIT at 100 ns into the cycle (PH1) and is integrated in its PH2.
+namespace eval amp {
+    variable hold 6
+    variable step15 0.75   ;# u - v of a 1.5 FS step
+    variable fit_window 0.4 ;# the memory fit's rows: |x1| <= 0.4 V (the steps' ends at +-0.54 V left out)
+}
+
+# The cycles of the residue run after RST: {d label} each, d = u - v, label 1 for a measured step.
+proc amp::residue_plan {} {
+    variable hold; variable step15
+    set s $step15
+    set h [lrepeat $hold {0 0}]
+    set plan [list [list $s 1] [list -$s 0]]                ;# 0 up; back to 0
+    lappend plan {*}$h [list -$s 1] {0.125 0}               ;# 0 down; to -0.25
+    lappend plan {*}$h [list -$s 1] [list $s 0]             ;# -0.25 down; back to -0.25
+    lappend plan {*}$h [list $s 1] {0.5 0}                  ;# -0.25 up; to +0.25
+    lappend plan {*}$h [list $s 1] [list -$s 0]             ;# +0.25 up; back to +0.25
+    lappend plan {*}$h [list -$s 1] {0 0}                   ;# +0.25 down; its next PH1
+    return $plan
+}
+
+# u (V differential) and BIT for a cycle's u - v = d, with BIT kept from the cycle before when d = 0
+proc amp::input_for {d bprev} {
+    if {abs($d) > 1.0} { error "amp: u - v = $d V is beyond what u (+-0.5 V) and BIT reach" }
+    if {$d > 0} { return [list [expr {$d - 0.5}] 0] }
+    if {$d < 0} { return [list [expr {$d + 0.5}] 1] }
+    return [list [expr {$bprev ? 0.5 : -0.5}] $bprev]
+}
+
+# a PWL list (time level ...) holding each level of {t level ...} until the next, with 1 ns edges
+proc amp::pwl {pairs} {
+    set out {}
+    foreach {t v} $pairs {
+        if {[llength $out]} { lappend out $t [lindex $out end] }
+        lappend out [expr {$t + 1e-9}] $v
+    }
+    return $out
+}
+
+proc amp::residues {c code} {
+    variable rst
+    set T $::chip::T
+    set plan [amp::residue_plan]
+    set ipairs {}; set bpairs {}
+    set b 0
+    set n $rst
+    set meas {}
+    foreach p $plan {
+        lassign $p d m
+        lassign [amp::input_for $d $b] u b
+        set t [expr {$n == $rst ? 0.0 : $n * $T + 100e-9}]
+        lappend ipairs $t $u
+        lappend bpairs $t $b
+        if {$m} { lappend meas $n }
+        incr n
+    }
+    set total $n
+    set body [chip::openloop $code [concat pwl [amp::pwl $ipairs]] [amp::pwl $bpairs] $rst]
+    set ctl [list ".control" "save v(x1p) v(x1n) v(xi1.sp_p) v(xi1.sp_n)" "tran 5n [expr {$total * $T}] 0 10n" \
+        "let xd = v(x1p) - v(x1n)" "let ed = v(xi1.sp_p) - v(xi1.sp_n)"]
+    # the residual's readings of each measured step (xa, xb, xc) and of the cycle before it (hold)
+    foreach k $meas {
+        set k0 [expr {$k - 1}]
+        lappend ctl "meas tran xa$k find xd at=[expr {$k * $T + 150e-9}]" \
+            "meas tran xb$k find xd at=[expr {$k * $T + 384e-9}]" \
+            "meas tran xc$k find xd at=[expr {($k + 1) * $T + 190e-9}]" \
+            "meas tran xb$k0 find xd at=[expr {$k0 * $T + 384e-9}]" \
+            "meas tran xh$k0 find xd at=[expr {$k * $T + 190e-9}]"
+    }
+    # x1 and e at the end of each PH2, from the last cycle of RST on (the memory fit)
+    for {set n [expr {$rst - 1}]} {$n < $total} {incr n} {
+        lappend ctl "meas tran fx$n find xd at=[expr {$n * $T + 382e-9}]" "meas tran fe$n find ed at=[expr {$n * $T + 382e-9}]"
+    }
+    lappend ctl ".endc"
+    set figs [spice::run amp_steps/[dict get $c name] $c "$body\n[join $ctl \n]"]
+    set rows {}
+    foreach k $meas {
+        set k0 [expr {$k - 1}]
+        set xa [spice::fig $figs xa$k]; set xb [spice::fig $figs xb$k]; set xc [spice::fig $figs xc$k]
+        set stepv [expr {$xc - $xa}]
+        if {abs($stepv) < 0.1} { error "amp: the step in cycle $k moved x1 by only $stepv V" }
+        set drift [expr {[spice::fig $figs xh$k0] - [spice::fig $figs xb$k0]}]
+        lappend rows [dict create start_v $xa step_v $stepv \
+            residue_pct [expr {100.0 * abs($xc - $xb) / abs($stepv)}] residue_mv [expr {1e3 * ($xc - $xb)}] \
+            hold_drift_pct [expr {100.0 * abs($drift) / abs($stepv)}]]
+    }
+    set xs {}; set es {}
+    for {set n [expr {$rst - 1}]} {$n < $total} {incr n} {
+        lappend xs [spice::fig $figs fx$n]
+        lappend es [spice::fig $figs fe$n]
+    }
+    return [list $rows $xs $es]
+}
+
+# The row of the largest residue_pct among rows (dicts of amp::residues). No row, or a row without
+# a finite, non-negative residue_pct, fails.
+proc amp::worst_residue {rows} {
+    if {![llength $rows]} { error "amp: no residue rows" }
+    set worst ""
+    foreach r $rows {
+        if {[catch {dict get $r residue_pct} v]} { error "amp: a residue row without residue_pct: '$r'" }
+        if {![amp::finite $v] || $v < 0} { error "amp: a residue row with residue_pct '$v'" }
+        if {$worst eq "" || $v > [dict get $worst residue_pct]} { set worst $r }
+    }
+    return $worst
+}
+
+proc amp::finite {v} {
+    if {![string is double -strict $v]} { return 0 }
+    if {[catch {expr {double($v)}} d]} { return 0 }
+    return [expr {$d == $d && abs($d) < 1e300}]
+}
+
+# E3: the fit of e = e0 - x1/A + m, m[n] = p m[n-1] - w dx1[n], to x1 and e sampled once a cycle
+# (lists of equal length; the first sample starts the differences, with m = 0 there). m runs over
+# every sample; the fit's rows are the samples with |x1| <= xmax (all if xmax is ""), so that the
+# static curve's bend near the swing's ends (the gain table's part) stays out of the linear term.
+# For each pole p the rest is linear least squares in e0, 1/A and w; p is searched on a 0.01 grid
+# in [0, 0.98] and refined by golden section. Returns a dict: pole, weight (V per V), gain (A),
+# offset (V), rms (V, over the rows), rows. Fewer than 8 rows, unequal lengths, a sample that is
+# not a number, no step or no spread of x1, or a fit whose gain is not positive or whose pole sits
+# at the top of the range, fails.
+proc amp::memory_fit {xs es {xmax ""}} {
+    set n [llength $xs]
+    if {$n != [llength $es]} { error "amp: memory fit: [llength $xs] samples of x1 against [llength $es] of e" }
+    if {$n < 8} { error "amp: memory fit: $n samples, at least 8 needed" }
+    foreach v [concat $xs $es] {
+        if {![amp::finite $v]} { error "amp: memory fit: sample '$v' is not a number" }
+    }
+    if {$xmax ne "" && (![amp::finite $xmax] || $xmax <= 0)} { error "amp: memory fit: window '$xmax'" }
+    set rows 0
+    foreach x [lrange $xs 1 end] { if {$xmax eq "" || abs($x) <= $xmax} { incr rows } }
+    if {$rows < 8} { error "amp: memory fit: $rows samples within the window, at least 8 needed" }
+    set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
+    if {$hi - $lo < 1e-3} { error "amp: memory fit: x1 does not move" }
+    set best ""
+    for {set i 0} {$i <= 98} {incr i} {
+        set f [amp::memory_lsq $xs $es [expr {$i / 100.0}] $xmax]
+        if {$best eq "" || [dict get $f rss] < [dict get $best rss]} { set best $f }
+    }
+    # golden section within one grid step of the best
+    set p0 [dict get $best pole]
+    set a [expr {max(0.0, $p0 - 0.01)}]; set b [expr {min(0.98, $p0 + 0.01)}]
+    set g [expr {(sqrt(5) - 1) / 2}]
+    set c [expr {$b - $g * ($b - $a)}]; set d [expr {$a + $g * ($b - $a)}]
+    set fc [amp::memory_lsq $xs $es $c $xmax]; set fd [amp::memory_lsq $xs $es $d $xmax]
+    for {set k 0} {$k < 40} {incr k} {
+        if {[dict get $fc rss] < [dict get $fd rss]} {
+            set b $d; set d $c; set fd $fc
+            set c [expr {$b - $g * ($b - $a)}]; set fc [amp::memory_lsq $xs $es $c $xmax]
+        } else {
+            set a $c; set c $d; set fc $fd
+            set d [expr {$a + $g * ($b - $a)}]; set fd [amp::memory_lsq $xs $es $d $xmax]
+        }
+    }
+    foreach f [list $fc $fd] { if {[dict get $f rss] < [dict get $best rss]} { set best $f } }
+    if {[dict get $best pole] >= 0.98 - 1e-9} { error "amp: memory fit: the pole runs to the top of its range ([dict get $best pole])" }
+    set slope [dict get $best slope]
+    if {$slope >= 0} { error "amp: memory fit: e does not fall as x1 rises (slope $slope), no positive gain" }
+    return [dict create pole [dict get $best pole] weight [dict get $best weight] gain [expr {-1.0 / $slope}] \
+        offset [dict get $best offset] rms [expr {sqrt([dict get $best rss] / $rows)}] rows $rows]
+}
+
+# Least squares of e = e0 + s x1 + w g at pole p, g[k] = p g[k-1] - dx1[k] (from the second sample),
+# over the samples with |x1| <= xmax.
+proc amp::memory_lsq {xs es p {xmax ""}} {
+    set g 0.0
+    # normal equations of the columns 1, x1, g
+    foreach v {s11 s1x s1g sxx sxg sgg s1e sxe sge} { set $v 0.0 }
+    set xprev [lindex $xs 0]
+    set m 0
+    foreach x [lrange $xs 1 end] e [lrange $es 1 end] {
+        set g [expr {$p * $g - ($x - $xprev)}]
+        set xprev $x
+        if {$xmax ne "" && abs($x) > $xmax} { continue }
+        set s11 [expr {$s11 + 1}]; set s1x [expr {$s1x + $x}]; set s1g [expr {$s1g + $g}]
+        set sxx [expr {$sxx + $x * $x}]; set sxg [expr {$sxg + $x * $g}]; set sgg [expr {$sgg + $g * $g}]
+        set s1e [expr {$s1e + $e}]; set sxe [expr {$sxe + $x * $e}]; set sge [expr {$sge + $g * $e}]
+    }
+    set sol [amp::solve3 [list [list $s11 $s1x $s1g] [list $s1x $sxx $sxg] [list $s1g $sxg $sgg]] [list $s1e $sxe $sge]]
+    lassign $sol e0 s w
+    # the residual sum of squares, from the samples
+    set rss 0.0
+    set g 0.0
+    set xprev [lindex $xs 0]
+    foreach x [lrange $xs 1 end] e [lrange $es 1 end] {
+        set g [expr {$p * $g - ($x - $xprev)}]
+        set xprev $x
+        if {$xmax ne "" && abs($x) > $xmax} { continue }
+        set r [expr {$e - $e0 - $s * $x - $w * $g}]
+        set rss [expr {$rss + $r * $r}]
+    }
+    return [dict create pole $p offset $e0 slope $s weight $w rss $rss]
+}
+
+# 3 x 3 linear system by Gaussian elimination with partial pivoting; a singular one fails.
+proc amp::solve3 {a b} {
+    set scale 0.0
+    foreach row $a { foreach v $row { set scale [expr {max($scale, abs($v))}] } }
+    for {set i 0} {$i < 3} {incr i} { lset a $i [concat [lindex $a $i] [lindex $b $i]] }
+    for {set c 0} {$c < 3} {incr c} {
+        set piv $c
+        for {set r [expr {$c + 1}]} {$r < 3} {incr r} {
+            if {abs([lindex $a $r $c]) > abs([lindex $a $piv $c])} { set piv $r }
+        }
+        if {abs([lindex $a $piv $c]) <= 1e-12 * $scale} { error "amp: memory fit: singular (no step, or x1 and its memory not apart)" }
+        set tmp [lindex $a $c]; lset a $c [lindex $a $piv]; lset a $piv $tmp
+        for {set r 0} {$r < 3} {incr r} {
+            if {$r == $c} { continue }
+            set f [expr {[lindex $a $r $c] / [lindex $a $c $c]}]
+            for {set k $c} {$k < 4} {incr k} {
+                lset a $r $k [expr {[lindex $a $r $k] - $f * [lindex $a $c $k]}]
+            }
+        }
+    }
+    set x {}
+    for {set i 0} {$i < 3} {incr i} { lappend x [expr {[lindex $a $i 3] / [lindex $a $i $i]}] }
+    return $x
+}
+
 proc amp::main {argv} {
     set c [corner::from_signoff]
     if {$c eq ""} {
@@ -227,9 +461,23 @@ proc amp::main {argv} {
     foreach p $curve { lassign $p x e h; if {abs($x) < 0.005} { puts "e_step_part_mv = [format %.3f [expr {1e3 * $h}]]" } }
     puts "swing_lo_v = [format %.3f $lo]"
     puts "swing_hi_v = [format %.3f $hi]"
-    lassign [amp::residual $c $code] res stepv
-    puts "int1_step_v = [format %.4f $stepv]"
-    puts "int1_residual_pct = [format %.4f $res]"
+    lassign [amp::residues $c $code] rows xs es
+    foreach r $rows {
+        puts "residue: start_v = [format %.4f [dict get $r start_v]] step_v = [format %.4f [dict get $r step_v]]\
+              residue_pct = [format %.4f [dict get $r residue_pct]] residue_mv = [format %.4f [dict get $r residue_mv]]\
+              hold_drift_pct = [format %.4f [dict get $r hold_drift_pct]]"
+    }
+    set w [amp::worst_residue $rows]
+    puts "int1_start_v = [format %.4f [dict get $w start_v]]"
+    puts "int1_step_v = [format %.4f [dict get $w step_v]]"
+    puts "int1_residual_pct = [format %.4f [dict get $w residue_pct]]"
+    set f [amp::memory_fit $xs $es $amp::fit_window]
+    puts "amp1_mem_pole = [format %.4f [dict get $f pole]]"
+    puts "amp1_mem_weight_mv_per_v = [format %.4f [expr {1e3 * [dict get $f weight]}]]"
+    puts "amp1_fit_gain_db = [format %.3f [expr {20 * log10([dict get $f gain])}]]"
+    puts "amp1_fit_offset_mv = [format %.4f [expr {1e3 * [dict get $f offset]}]]"
+    puts "amp1_fit_rms_uv = [format %.2f [expr {1e6 * [dict get $f rms]}]]"
+    puts "amp1_fit_rows = [dict get $f rows]"
     set m [stab::margins $c $code]
     dict for {k v} $m { puts "$k = $v" }
     lassign [amp::staircase2 $c $code] figs2 legs2_xe

@@ -10,6 +10,11 @@
 #                 cycles: 0.23 of the tone's period, so not the peaks of a whole period
 #   amp1_budget_over_x1_pk, amp2_budget_over_x2_pk  the amplifiers' swing budget against those
 #                 peaks (chip::swing_budget; review C2)
+#   x1_state_pk_vpp, x2_state_pk_vpp  the integrators' states: max minus min of the differential
+#                 values at the end of PH1 and at the end of PH2 of every counted cycle (the
+#                 architecture, Integrator states and transients; review E1), with the phase and
+#                 cycle of each extreme, and each phase's own span (x1_ph1_pk_vpp, x1_ph2_pk_vpp ..)
+#   amp1_budget_over_x1_state_pk, amp2_budget_over_x2_state_pk  the swing budget against them
 #   ideal_track_err_fs     the same figure for the ideal loop equations on the same input
 #   held_ratio_min, held_ratio_max  the VDDA current with the trim code held at 1.08 and 1.32 V and
 #                  0 and 70 C, against the trimmed current (R2; this bench runs once a corner, the
@@ -75,6 +80,38 @@ proc mod::ideal {u} {
     return $v
 }
 
+# The ends of the two phases in a cycle (s after its start): PH1 ends as CLK falls at T/2, PH2
+# as it rises at T; read a few ns before each edge, as amp::residual reads them.
+namespace eval mod {
+    variable t_ph1 190e-9
+    variable t_ph2 382e-9
+}
+
+# a finite number (not empty, text, NaN or Inf)
+proc mod::finite {v} {
+    if {![string is double -strict $v]} { return 0 }
+    if {[catch {expr {double($v)}} d]} { return 0 }
+    return [expr {$d == $d && abs($d) < 1e300}]
+}
+
+# The peak of an integrator's states. samples: {cycle phase volts} triples, phase ph1 or ph2.
+# Returns a dict: vpp, max, max_at {phase cycle}, min, min_at. An empty list, a phase other than
+# ph1 or ph2 or a value that is not a number fails.
+proc mod::state_peak {samples} {
+    if {![llength $samples]} { error "mod: no state samples" }
+    set hi ""; set lo ""
+    foreach s $samples {
+        if {[llength $s] != 3} { error "mod: a state sample is not {cycle phase volts}: '$s'" }
+        lassign $s n ph v
+        if {![string is integer -strict $n]} { error "mod: state sample with cycle '$n'" }
+        if {$ph ni {ph1 ph2}} { error "mod: state sample with phase '$ph'" }
+        if {![mod::finite $v]} { error "mod: state sample with value '$v'" }
+        if {$hi eq "" || $v > $hi} { set hi $v; set hi_at [list $ph $n] }
+        if {$lo eq "" || $v < $lo} { set lo $v; set lo_at [list $ph $n] }
+    }
+    return [dict create vpp [expr {$hi - $lo}] max $hi max_at $hi_at min $lo min_at $lo_at]
+}
+
 proc mod::run {c code} {
     variable cycles; variable rst; variable f_in; variable a_fs
     set T $::chip::T
@@ -89,6 +126,14 @@ proc mod::run {c code} {
         lappend ctl "meas tran b$n find v(bit) at=[expr {$t0 + ($n + 0.9) * $T}]"
     }
     lappend ctl "let x1d = v(xdut.x1p) - v(xdut.x1n)" "let x2d = v(xdut.x2p) - v(xdut.x2n)"
+    # the states: each integrator's output at the end of PH1 and of PH2 of every counted cycle
+    variable t_ph1; variable t_ph2
+    for {set n 0} {$n < $cycles} {incr n} {
+        foreach x {x1d x2d} {
+            lappend ctl "meas tran ${x}_ph1_$n find $x at=[expr {$t0 + $n * $T + $t_ph1}]" \
+                "meas tran ${x}_ph2_$n find $x at=[expr {$t0 + $n * $T + $t_ph2}]"
+        }
+    }
     foreach x {x1d x2d} {
         lappend ctl "meas tran ${x}_max max $x from=$t0 to=$tend" "meas tran ${x}_min min $x from=$t0 to=$tend"
     }
@@ -142,6 +187,22 @@ proc mod::main {argv} {
         set pk [expr {[spice::fig $figs ${x}d_max] - [spice::fig $figs ${x}d_min]}]
         puts "${x}_pk_vpp = [format %.4f $pk]"
         puts "${a}_budget_over_${x}_pk = [format %.4f [expr {[dict get $::chip::swing_budget $a] / $pk}]]"
+    }
+    foreach {a x} {amp1 x1 amp2 x2} {
+        set all {}
+        foreach ph {ph1 ph2} {
+            set one {}
+            for {set n 0} {$n < $cycles} {incr n} {
+                lappend one [list $n $ph [spice::fig $figs ${x}d_${ph}_$n]]
+            }
+            puts "${x}_${ph}_pk_vpp = [format %.4f [dict get [mod::state_peak $one] vpp]]"
+            lappend all {*}$one
+        }
+        set sp [mod::state_peak $all]
+        puts "${x}_state: max_v = [format %.4f [dict get $sp max]] at [join [dict get $sp max_at] { of cycle }],\
+              min_v = [format %.4f [dict get $sp min]] at [join [dict get $sp min_at] { of cycle }]"
+        puts "${x}_state_pk_vpp = [format %.4f [dict get $sp vpp]]"
+        puts "${a}_budget_over_${x}_state_pk = [format %.4f [expr {[dict get $::chip::swing_budget $a] / [dict get $sp vpp]}]]"
     }
     puts "ideal_track_err_fs = [format %.5f [mod::track_err [mod::ideal $u] $u]]"
     if {$i_trim ne ""} {

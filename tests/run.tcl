@@ -14,9 +14,13 @@
 #   leaf      every leaf bench runs at tt without an error or a failed measure
 #   decks     the whole-chip and open-loop bench circuits build (both first stages of openloop),
 #             and an unknown first stage stops with an error
+#   states    the mod bench's state-peak reader (review E1) on made-up samples
+#   residue   the amp bench's six-step plan and its worst-of picker (review E2)
+#   memfit    the level-shift memory fit (review E3) on sequences made with known p, w and A
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source tcl/mod.tcl
+source tcl/amp.tcl
 set failed 0
 proc check {name ok why} {
     global failed
@@ -262,6 +266,99 @@ check retry/run_replay [expr {!$rc && [dict exists $r used_trap] && [dict get $r
     "stops under both methods: $rc $r"
 lassign [run_case "trap gear" 9] rc r
 check retry/run_all [expr {$rc && [string match "*Timestep too small*4 attempts*" $r]}] "stops in every attempt were not an error: $rc $r"
+
+# ---- the integrators' states (mod::state_peak): max minus min over the ends of PH1 and PH2, with
+# the phase and cycle of each extreme; the extremes in either phase and either order
+set sp [mod::state_peak {{0 ph1 0.10} {0 ph2 -0.20} {1 ph1 0.31} {1 ph2 0.05}}]
+check states/peak [expr {abs([dict get $sp vpp] - 0.51) < 1e-12 && [dict get $sp max_at] eq {ph1 1} &&
+    [dict get $sp min_at] eq {ph2 0}}] "got $sp"
+set sp [mod::state_peak {{0 ph1 -0.20} {0 ph2 0.10} {1 ph1 0.05} {1 ph2 0.31}}]
+check states/peak_other [expr {abs([dict get $sp vpp] - 0.51) < 1e-12 && [dict get $sp max_at] eq {ph2 1} &&
+    [dict get $sp min_at] eq {ph1 0} && [dict get $sp max] == 0.31 && [dict get $sp min] == -0.20}] "got $sp"
+set sp [mod::state_peak {{7 ph2 -0.4} {3 ph1 -0.1}}]
+check states/negative [expr {abs([dict get $sp vpp] - 0.3) < 1e-12 && [dict get $sp max_at] eq {ph1 3}}] "two negative states gave $sp"
+foreach {tag bad} {empty {} phase {{0 ph3 0.1}} text {{0 ph1 abc}} nan {{0 ph1 NaN}} short {{0 ph1}} cycle {{x ph1 0.1}}} {
+    check states/bad_$tag [catch {mod::state_peak $bad}] "a sample list '$bad' was read"
+}
+check states/times [expr {$mod::t_ph1 < $chip::T / 2 && $mod::t_ph1 > $chip::T / 2 - 20e-9 &&
+    $mod::t_ph2 < $chip::T && $mod::t_ph2 > $chip::T - 20e-9}] "the ends of PH1 and PH2 are not read just before the clock's edges"
+
+# ---- the residue's six steps (amp::residue_plan, amp::input_for) and the worst of them
+set x 0.0; set got {}
+foreach p [amp::residue_plan] {
+    lassign $p d m
+    if {$m} { lappend got [format "%.3f %+.3f" $x [expr {0.4 * $d}]] }
+    set x [expr {$x + 0.4 * $d}]
+}
+set want {{0.000 +0.300} {0.000 -0.300} {-0.250 -0.300} {-0.250 +0.300} {0.250 +0.300} {0.250 -0.300}}
+check residue/plan [expr {[lsort $got] eq [lsort $want]}] "the plan's measured steps (ideal x1) are $got"
+set ok 1
+foreach d {0.75 -0.75 0.125 0.5 0} {
+    foreach bp {0 1} {
+        lassign [amp::input_for $d $bp] u b
+        set v [expr {$b ? 0.5 : -0.5}]
+        if {abs($u - $v - $d) > 1e-12 || abs($u) > 0.5 + 1e-12 || ($d == 0 && $b != $bp)} { set ok 0 }
+    }
+}
+check residue/input [expr {$ok && [catch {amp::input_for 1.2 0}]}] "u and BIT do not give u - v, or a step beyond reach was taken"
+set ra [dict create start_v -0.25 step_v 0.3 residue_pct 0.047]
+set rb [dict create start_v 0.25 step_v 0.3 residue_pct 0.112]
+set rc_ [dict create start_v 0.0 step_v -0.3 residue_pct 0.081]
+check residue/worst [expr {[dict get [amp::worst_residue [list $ra $rb $rc_]] start_v] == 0.25}] "the worst of 0.047, 0.112, 0.081 was not 0.112"
+check residue/worst_reversed [expr {[dict get [amp::worst_residue [list $rc_ $rb $ra]] start_v] == 0.25}] "the worst of 0.081, 0.112, 0.047 was not 0.112"
+check residue/worst_first [expr {[dict get [amp::worst_residue [list $rb $ra]] residue_pct] == 0.112 &&
+    [dict get [amp::worst_residue [list $ra $rb]] residue_pct] == 0.112}] "the worst was not taken from the first or the last place"
+check residue/empty [catch {amp::worst_residue {}}] "no rows gave a worst"
+check residue/garbled [catch {amp::worst_residue [list $ra [dict create start_v 0 residue_pct abc]]}] "a row with residue_pct abc was read"
+check residue/missing [catch {amp::worst_residue [list $ra [dict create start_v 0 step_v 0.3]]}] "a row without residue_pct was read"
+
+# ---- the memory fit (amp::memory_fit) on the residue plan's x1, with e = e0 - x1/A + m and
+# m[n] = p m[n-1] - w dx1[n] made with known p, w, A (and a small deterministic ripple)
+proc memfit_case {p w A e0 {ripple 0}} {
+    set x 0.0; set m 0.0; set xs [list 0.0]; set es [list $e0]; set k 0
+    foreach pl [amp::residue_plan] {
+        set xn [expr {$x + 0.4 * [lindex $pl 0]}]
+        set m [expr {$p * $m - $w * ($xn - $x)}]
+        set x $xn
+        lappend xs $x
+        lappend es [expr {$e0 - $x / $A + $m + $ripple * sin(1.7 * [incr k])}]
+    }
+    return [list $xs $es]
+}
+proc memfit_near {f p w A tol} {
+    return [expr {abs([dict get $f pole] - $p) < $tol && abs([dict get $f weight] / $w - 1) < $tol &&
+        abs([dict get $f gain] / $A - 1) < $tol}]
+}
+lassign [memfit_case 0.64 4.9e-3 300 0.5e-3] xs es
+set rc [catch {amp::memory_fit $xs $es} f]
+check memfit/known [expr {!$rc && [memfit_near $f 0.64 4.9e-3 300 1e-6] && abs([dict get $f offset] - 0.5e-3) < 1e-9 &&
+    [dict get $f rms] < 1e-9}] "p 0.64, w 4.9 mV/V, A 300 gave $f"
+lassign [memfit_case 0.64 4.9e-3 300 0.5e-3 20e-6] xs es
+set rc [catch {amp::memory_fit $xs $es} f]
+check memfit/ripple [expr {!$rc && [memfit_near $f 0.64 4.9e-3 300 0.02] && abs([dict get $f rms] - 20e-6 / sqrt(2)) < 5e-6}] \
+    "with 20 uV of ripple: $f"
+lassign [memfit_case 0.3 9.8e-3 150 0] xs es
+set rc [catch {amp::memory_fit $xs $es} f]
+check memfit/double [expr {!$rc && [memfit_near $f 0.3 9.8e-3 150 1e-6]}] "p 0.3, w 9.8 mV/V, A 150 gave $f"
+lassign [memfit_case 0.64 -4.9e-3 300 0] xs es
+set rc [catch {amp::memory_fit $xs $es} f]
+check memfit/sign [expr {!$rc && [memfit_near $f 0.64 -4.9e-3 300 1e-6]}] "a memory of the other sign gave $f"
+lassign [memfit_case 0.64 4.9e-3 300 0] xs es
+set neg {}; foreach e $es { lappend neg [expr {-$e}] }
+check memfit/swapped_e [catch {amp::memory_fit $xs $neg}] "e of the wrong sign (a gain of -300) gave a fit"
+set bent {}
+foreach x $xs e $es { lappend bent [expr {abs($x) > 0.4 ? $e - 2e-3 * $x : $e}] }
+set rc [catch {amp::memory_fit $xs $bent 0.4} f]
+check memfit/window [expr {!$rc && [memfit_near $f 0.64 4.9e-3 300 1e-6] && [dict get $f rows] == 40}] \
+    "a bend beyond 0.4 V (2 mV/V) reached the fit over |x1| <= 0.4 V: $f"
+set rc [catch {amp::memory_fit $xs $bent} f]
+check memfit/window_all [expr {!$rc && ![memfit_near $f 0.64 4.9e-3 300 0.01]}] "the same bend went unseen over all samples: $f"
+check memfit/window_bad [expr {[catch {amp::memory_fit $xs $es abc}] && [catch {amp::memory_fit $xs $es 0.01}]}] \
+    "a garbled window, or one that holds too few samples, gave a fit"
+check memfit/short [catch {amp::memory_fit [lrange $xs 0 5] [lrange $es 0 5]}] "six samples gave a fit"
+check memfit/unequal [catch {amp::memory_fit $xs [lrange $es 1 end]}] "unequal lists gave a fit"
+check memfit/garbled [catch {amp::memory_fit [lreplace $xs 3 3 abc] $es}] "a sample 'abc' gave a fit"
+check memfit/still [catch {amp::memory_fit [lrepeat 20 0.1] [lrepeat 20 1e-3]}] "x1 that never moves gave a fit"
 
 # ---- leaf benches at tt
 foreach b [lsort [glob benches/leaf/tb_*.sp]] {
