@@ -25,7 +25,8 @@
 #   amp1_mem_pole, amp1_mem_weight_mv_per_v, amp1_fit_gain_db, amp1_fit_offset_mv,
 #   amp1_fit_rms_uv  the level-shift memory (review E3), fitted to the summing-node error at the
 #                  end of each PH2 of the same transient: e = e0 - x1/A + m, m[n] = p m[n-1] -
-#                  w (x1[n] - x1[n-1]) (amp::memory_fit), on the cycles with |x1| <= 0.4 V
+#                  w (x1[n] - x1[n-1]) (amp::memory_fit), on the cycles with |x1| <= 0.4 V;
+#                  amp1_mem_step_part_mv, the staircase's e_step_part_mv that the fit predicts
 #   the four phase margins, from tcl/stab.tcl (stab::margins)
 # and prints the operating point beside them (R4): tail drop, source drop, CMFB node, output CM.
 
@@ -389,6 +390,12 @@ proc amp::memory_fit {xs es {xmax ""}} {
         offset [dict get $best offset] rms [expr {sqrt([dict get $best rss] / $rows)}] rows $rows]
 }
 
+# The step-direction part of a staircase of x1 steps of dx a cycle (half the difference of e between
+# a down leg and an up leg) that a memory fit predicts: m's steady value w dx / (1 - p).
+proc amp::mem_step_part {fit dx} {
+    return [expr {[dict get $fit weight] * $dx / (1 - [dict get $fit pole])}]
+}
+
 # Least squares of e = e0 + s x1 + w g at pole p, g[k] = p g[k-1] - dx1[k] (from the second sample),
 # over the samples with |x1| <= xmax.
 proc amp::memory_lsq {xs es p {xmax ""}} {
@@ -478,6 +485,7 @@ proc amp::main {argv} {
     puts "amp1_fit_offset_mv = [format %.4f [expr {1e3 * [dict get $f offset]}]]"
     puts "amp1_fit_rms_uv = [format %.2f [expr {1e6 * [dict get $f rms]}]]"
     puts "amp1_fit_rows = [dict get $f rows]"
+    puts "amp1_mem_step_part_mv = [format %.3f [expr {1e3 * [amp::mem_step_part $f [expr {0.4 * $amp::step}]]}]]"
     set m [stab::margins $c $code]
     dict for {k v} $m { puts "$k = $v" }
     lassign [amp::staircase2 $c $code] figs2 legs2_xe

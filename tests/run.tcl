@@ -355,6 +355,15 @@ set rc [catch {amp::memory_fit $xs $bent} f]
 check memfit/window_all [expr {!$rc && ![memfit_near $f 0.64 4.9e-3 300 0.01]}] "the same bend went unseen over all samples: $f"
 check memfit/window_bad [expr {[catch {amp::memory_fit $xs $es abc}] && [catch {amp::memory_fit $xs $es 0.01}]}] \
     "a garbled window, or one that holds too few samples, gave a fit"
+# the step-direction part: a staircase through the same memory, 40 cycles down then 40 up
+set m 0.0; set mdown 0.0
+foreach dx [concat [lrepeat 40 -0.032] [lrepeat 40 0.032]] {
+    set m [expr {0.64 * $m - 4.9e-3 * $dx}]
+    if {$dx < 0} { set mdown $m }
+}
+set want [expr {($mdown - $m) / 2}]
+set got [amp::mem_step_part [dict create pole 0.64 weight 4.9e-3] 0.032]
+check memfit/step_part [expr {abs($got / $want - 1) < 1e-6}] "predicted $got V against $want V of a staircase"
 check memfit/short [catch {amp::memory_fit [lrange $xs 0 5] [lrange $es 0 5]}] "six samples gave a fit"
 check memfit/unequal [catch {amp::memory_fit $xs [lrange $es 1 end]}] "unequal lists gave a fit"
 check memfit/garbled [catch {amp::memory_fit [lreplace $xs 3 3 abc] $es}] "a sample 'abc' gave a fit"
