@@ -16,16 +16,19 @@
 #   amp1_swing_over_x1_budget, amp2_swing_over_x2_budget  each swing against the peak that the
 #                  swing budget allows its integrator (chip::swing_budget; review C2)
 #   int1_residual_pct  the worst residue over six 1.5 FS steps (u - v = +-0.75 V, x1 moves about
-#                  0.3 V) from x1 = -0.25, 0 and +0.25 V in both directions (review E2): x1 at the
-#                  end of PH2 against x1 at the end of the following PH1, in % of the step (R1), as
-#                  amp::residual reads one step; one transient (amp::residues), a table line each:
-#                  residue: start_v, step_v, residue_pct, residue_mv (signed, end of PH1 less end
-#                  of PH2) and hold_drift_pct (the same reading in the hold cycle before the step)
+#                  0.3 V) from rest at x1 = -0.25, 0 and +0.25 V in both directions (review E2) and
+#                  amp::residual's step from 0 right after RST: x1 at the end of PH2 against x1 at
+#                  the end of the following PH1, in % of the step (R1), as amp::residual reads it;
+#                  one transient (amp::residues). The six from rest a table line each, residue:
+#                  start_v, step_v, residue_pct, residue_mv (signed, end of PH1 less end of PH2),
+#                  hold_drift_pct (the same reading in the hold cycle before the step); the step
+#                  after RST as int1_residual_after_rst_pct
 #   int1_start_v, int1_step_v  the start and the step of the worst
 #   amp1_mem_pole, amp1_mem_weight_mv_per_v, amp1_fit_gain_db, amp1_fit_offset_mv,
 #   amp1_fit_rms_uv  the level-shift memory (review E3), fitted to the summing-node error at the
 #                  end of each PH2 of the same transient: e = e0 - x1/A + m, m[n] = p m[n-1] -
-#                  w (x1[n] - x1[n-1]) (amp::memory_fit), on the cycles with |x1| <= 0.4 V;
+#                  w (x1[n] - x1[n-1]) (amp::memory_fit), on the cycles from the first step from
+#                  rest on with |x1| <= 0.4 V;
 #                  amp1_mem_step_part_mv, the staircase's e_step_part_mv that the fit predicts
 #   the four phase margins, from tcl/stab.tcl (stab::margins)
 # and prints the operating point beside them (R4): tail drop, source drop, CMFB node, output CM.
@@ -222,24 +225,27 @@ proc amp::residual {c code} {
     return [list [expr {100.0 * abs($xc - $xb) / abs($stepv)}] $stepv]
 }
 
-# E2 and E3: six 1.5 FS steps of x1 in one open-loop transient, with the residual's options and
-# readings. From x1 = 0 after RST up (the step of amp::residual, cycle rst), then back to 0 and
-# down, then from -0.25 V down and up, then from +0.25 V up and down; each start is reached by one
-# or two moves and held for hold cycles (u = v), so that the memory of a move (pole about 0.64 a
-# cycle) is down to about 7 % when the step comes. Each cycle's u - v (V differential; x1 moves
-# 0.4 of it) comes in with BIT at 100 ns into the cycle (PH1) and is integrated in its PH2.
+# E2 and E3: 1.5 FS steps of x1 in one open-loop transient, with the residual's options and
+# readings. First the step of amp::residual, from x1 = 0 right after RST (it also carries RST's
+# release, so it stays in the worst but out of the table and the fit), then six steps from rest:
+# from 0 up and down, from -0.25 V down and up, from +0.25 V up and down. Each start is reached by
+# one move and held for hold cycles (u = v), so that the memory of the move (pole about 0.64 a
+# cycle) is down to about 7 % when the step comes. Each cycle's u - v (V differential; x1 moves 0.4
+# of it) comes in with BIT at 100 ns into the cycle (PH1) and is integrated in its PH2.
 namespace eval amp {
     variable hold 6
-    variable step15 0.75   ;# u - v of a 1.5 FS step
+    variable step15 0.75    ;# u - v of a 1.5 FS step
     variable fit_window 0.4 ;# the memory fit's rows: |x1| <= 0.4 V (the steps' ends at +-0.54 V left out)
 }
 
-# The cycles of the residue run after RST: {d label} each, d = u - v, label 1 for a measured step.
+# The cycles of the residue run after RST: {d label} each, d = u - v, label rst for the step right
+# after RST, 1 for a step from rest, 0 for a move or a hold.
 proc amp::residue_plan {} {
     variable hold; variable step15
     set s $step15
     set h [lrepeat $hold {0 0}]
-    set plan [list [list $s 1] [list -$s 0]]                ;# 0 up; back to 0
+    set plan [list [list $s rst] [list -$s 0]]              ;# 0 up after RST; back to 0
+    lappend plan {*}$h [list $s 1] [list -$s 0]             ;# 0 up; back to 0
     lappend plan {*}$h [list -$s 1] {0.125 0}               ;# 0 down; to -0.25
     lappend plan {*}$h [list -$s 1] [list $s 0]             ;# -0.25 down; back to -0.25
     lappend plan {*}$h [list $s 1] {0.5 0}                  ;# -0.25 up; to +0.25
@@ -280,7 +286,7 @@ proc amp::residues {c code} {
         set t [expr {$n == $rst ? 0.0 : $n * $T + 100e-9}]
         lappend ipairs $t $u
         lappend bpairs $t $b
-        if {$m} { lappend meas $n }
+        if {$m ne "0"} { lappend meas $n $m }
         incr n
     }
     set total $n
@@ -288,7 +294,7 @@ proc amp::residues {c code} {
     set ctl [list ".control" "save v(x1p) v(x1n) v(xi1.sp_p) v(xi1.sp_n)" "tran 5n [expr {$total * $T}] 0 10n" \
         "let xd = v(x1p) - v(x1n)" "let ed = v(xi1.sp_p) - v(xi1.sp_n)"]
     # the residual's readings of each measured step (xa, xb, xc) and of the cycle before it (hold)
-    foreach k $meas {
+    foreach {k -} $meas {
         set k0 [expr {$k - 1}]
         lappend ctl "meas tran xa$k find xd at=[expr {$k * $T + 150e-9}]" \
             "meas tran xb$k find xd at=[expr {$k * $T + 384e-9}]" \
@@ -303,7 +309,7 @@ proc amp::residues {c code} {
     lappend ctl ".endc"
     set figs [spice::run amp_steps/[dict get $c name] $c "$body\n[join $ctl \n]"]
     set rows {}
-    foreach k $meas {
+    foreach {k label} $meas {
         set k0 [expr {$k - 1}]
         set xa [spice::fig $figs xa$k]; set xb [spice::fig $figs xb$k]; set xc [spice::fig $figs xc$k]
         set stepv [expr {$xc - $xa}]
@@ -311,14 +317,15 @@ proc amp::residues {c code} {
         set drift [expr {[spice::fig $figs xh$k0] - [spice::fig $figs xb$k0]}]
         lappend rows [dict create start_v $xa step_v $stepv \
             residue_pct [expr {100.0 * abs($xc - $xb) / abs($stepv)}] residue_mv [expr {1e3 * ($xc - $xb)}] \
-            hold_drift_pct [expr {100.0 * abs($drift) / abs($stepv)}]]
+            hold_drift_pct [expr {100.0 * abs($drift) / abs($stepv)}] after_rst [expr {$label eq "rst"}]]
     }
     set xs {}; set es {}
     for {set n [expr {$rst - 1}]} {$n < $total} {incr n} {
         lappend xs [spice::fig $figs fx$n]
         lappend es [spice::fig $figs fe$n]
     }
-    return [list $rows $xs $es]
+    # the fit's rows start at the first step from rest (the RST step, its move back and a hold before)
+    return [list $rows $xs $es [expr {[lindex $meas 2] - $rst + 1}]]
 }
 
 # The row of the largest residue_pct among rows (dicts of amp::residues). No row, or a row without
@@ -342,14 +349,15 @@ proc amp::finite {v} {
 
 # E3: the fit of e = e0 - x1/A + m, m[n] = p m[n-1] - w dx1[n], to x1 and e sampled once a cycle
 # (lists of equal length; the first sample starts the differences, with m = 0 there). m runs over
-# every sample; the fit's rows are the samples with |x1| <= xmax (all if xmax is ""), so that the
-# static curve's bend near the swing's ends (the gain table's part) stays out of the linear term.
+# every sample; the fit's rows are the samples from index from on with |x1| <= xmax (all if xmax
+# is ""), so that the static curve's bend near the swing's ends (the gain table's part) and what
+# RST's release leaves stay out of it.
 # For each pole p the rest is linear least squares in e0, 1/A and w; p is searched on a 0.01 grid
 # in [0, 0.98] and refined by golden section. Returns a dict: pole, weight (V per V), gain (A),
 # offset (V), rms (V, over the rows), rows. Fewer than 8 rows, unequal lengths, a sample that is
 # not a number, no step or no spread of x1, or a fit whose gain is not positive or whose pole sits
 # at the top of the range, fails.
-proc amp::memory_fit {xs es {xmax ""}} {
+proc amp::memory_fit {xs es {xmax ""} {from 1}} {
     set n [llength $xs]
     if {$n != [llength $es]} { error "amp: memory fit: [llength $xs] samples of x1 against [llength $es] of e" }
     if {$n < 8} { error "amp: memory fit: $n samples, at least 8 needed" }
@@ -357,14 +365,15 @@ proc amp::memory_fit {xs es {xmax ""}} {
         if {![amp::finite $v]} { error "amp: memory fit: sample '$v' is not a number" }
     }
     if {$xmax ne "" && (![amp::finite $xmax] || $xmax <= 0)} { error "amp: memory fit: window '$xmax'" }
+    if {![string is integer -strict $from] || $from < 1 || $from >= $n} { error "amp: memory fit: first row '$from'" }
     set rows 0
-    foreach x [lrange $xs 1 end] { if {$xmax eq "" || abs($x) <= $xmax} { incr rows } }
+    foreach x [lrange $xs $from end] { if {$xmax eq "" || abs($x) <= $xmax} { incr rows } }
     if {$rows < 8} { error "amp: memory fit: $rows samples within the window, at least 8 needed" }
     set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
     if {$hi - $lo < 1e-3} { error "amp: memory fit: x1 does not move" }
     set best ""
     for {set i 0} {$i <= 98} {incr i} {
-        set f [amp::memory_lsq $xs $es [expr {$i / 100.0}] $xmax]
+        set f [amp::memory_lsq $xs $es [expr {$i / 100.0}] $xmax $from]
         if {$best eq "" || [dict get $f rss] < [dict get $best rss]} { set best $f }
     }
     # golden section within one grid step of the best
@@ -372,14 +381,14 @@ proc amp::memory_fit {xs es {xmax ""}} {
     set a [expr {max(0.0, $p0 - 0.01)}]; set b [expr {min(0.98, $p0 + 0.01)}]
     set g [expr {(sqrt(5) - 1) / 2}]
     set c [expr {$b - $g * ($b - $a)}]; set d [expr {$a + $g * ($b - $a)}]
-    set fc [amp::memory_lsq $xs $es $c $xmax]; set fd [amp::memory_lsq $xs $es $d $xmax]
+    set fc [amp::memory_lsq $xs $es $c $xmax $from]; set fd [amp::memory_lsq $xs $es $d $xmax $from]
     for {set k 0} {$k < 40} {incr k} {
         if {[dict get $fc rss] < [dict get $fd rss]} {
             set b $d; set d $c; set fd $fc
-            set c [expr {$b - $g * ($b - $a)}]; set fc [amp::memory_lsq $xs $es $c $xmax]
+            set c [expr {$b - $g * ($b - $a)}]; set fc [amp::memory_lsq $xs $es $c $xmax $from]
         } else {
             set a $c; set c $d; set fc $fd
-            set d [expr {$a + $g * ($b - $a)}]; set fd [amp::memory_lsq $xs $es $d $xmax]
+            set d [expr {$a + $g * ($b - $a)}]; set fd [amp::memory_lsq $xs $es $d $xmax $from]
         }
     }
     foreach f [list $fc $fd] { if {[dict get $f rss] < [dict get $best rss]} { set best $f } }
@@ -397,17 +406,17 @@ proc amp::mem_step_part {fit dx} {
 }
 
 # Least squares of e = e0 + s x1 + w g at pole p, g[k] = p g[k-1] - dx1[k] (from the second sample),
-# over the samples with |x1| <= xmax.
-proc amp::memory_lsq {xs es p {xmax ""}} {
+# over the samples from index from on with |x1| <= xmax.
+proc amp::memory_lsq {xs es p {xmax ""} {from 1}} {
     set g 0.0
     # normal equations of the columns 1, x1, g
     foreach v {s11 s1x s1g sxx sxg sgg s1e sxe sge} { set $v 0.0 }
     set xprev [lindex $xs 0]
-    set m 0
+    set k 0
     foreach x [lrange $xs 1 end] e [lrange $es 1 end] {
         set g [expr {$p * $g - ($x - $xprev)}]
         set xprev $x
-        if {$xmax ne "" && abs($x) > $xmax} { continue }
+        if {[incr k] < $from || ($xmax ne "" && abs($x) > $xmax)} { continue }
         set s11 [expr {$s11 + 1}]; set s1x [expr {$s1x + $x}]; set s1g [expr {$s1g + $g}]
         set sxx [expr {$sxx + $x * $x}]; set sxg [expr {$sxg + $x * $g}]; set sgg [expr {$sgg + $g * $g}]
         set s1e [expr {$s1e + $e}]; set sxe [expr {$sxe + $x * $e}]; set sge [expr {$sge + $g * $e}]
@@ -418,10 +427,11 @@ proc amp::memory_lsq {xs es p {xmax ""}} {
     set rss 0.0
     set g 0.0
     set xprev [lindex $xs 0]
+    set k 0
     foreach x [lrange $xs 1 end] e [lrange $es 1 end] {
         set g [expr {$p * $g - ($x - $xprev)}]
         set xprev $x
-        if {$xmax ne "" && abs($x) > $xmax} { continue }
+        if {[incr k] < $from || ($xmax ne "" && abs($x) > $xmax)} { continue }
         set r [expr {$e - $e0 - $s * $x - $w * $g}]
         set rss [expr {$rss + $r * $r}]
     }
@@ -468,8 +478,12 @@ proc amp::main {argv} {
     foreach p $curve { lassign $p x e h; if {abs($x) < 0.005} { puts "e_step_part_mv = [format %.3f [expr {1e3 * $h}]]" } }
     puts "swing_lo_v = [format %.3f $lo]"
     puts "swing_hi_v = [format %.3f $hi]"
-    lassign [amp::residues $c $code] rows xs es
+    lassign [amp::residues $c $code] rows xs es from
     foreach r $rows {
+        if {[dict get $r after_rst]} {
+            puts "int1_residual_after_rst_pct = [format %.4f [dict get $r residue_pct]]"
+            continue
+        }
         puts "residue: start_v = [format %.4f [dict get $r start_v]] step_v = [format %.4f [dict get $r step_v]]\
               residue_pct = [format %.4f [dict get $r residue_pct]] residue_mv = [format %.4f [dict get $r residue_mv]]\
               hold_drift_pct = [format %.4f [dict get $r hold_drift_pct]]"
@@ -478,7 +492,7 @@ proc amp::main {argv} {
     puts "int1_start_v = [format %.4f [dict get $w start_v]]"
     puts "int1_step_v = [format %.4f [dict get $w step_v]]"
     puts "int1_residual_pct = [format %.4f [dict get $w residue_pct]]"
-    set f [amp::memory_fit $xs $es $amp::fit_window]
+    set f [amp::memory_fit $xs $es $amp::fit_window $from]
     puts "amp1_mem_pole = [format %.4f [dict get $f pole]]"
     puts "amp1_mem_weight_mv_per_v = [format %.4f [expr {1e3 * [dict get $f weight]}]]"
     puts "amp1_fit_gain_db = [format %.3f [expr {20 * log10([dict get $f gain])}]]"

@@ -284,14 +284,25 @@ check states/times [expr {$mod::t_ph1 < $chip::T / 2 && $mod::t_ph1 > $chip::T /
     $mod::t_ph2 < $chip::T && $mod::t_ph2 > $chip::T - 20e-9}] "the ends of PH1 and PH2 are not read just before the clock's edges"
 
 # ---- the residue's six steps (amp::residue_plan, amp::input_for) and the worst of them
-set x 0.0; set got {}
+set x 0.0; set got {}; set first {}
 foreach p [amp::residue_plan] {
     lassign $p d m
-    if {$m} { lappend got [format "%.3f %+.3f" $x [expr {0.4 * $d}]] }
+    if {$m eq "1"} { lappend got [format "%.3f %+.3f" $x [expr {0.4 * $d}]] }
+    if {$m eq "rst"} { lappend first [format "%.3f %+.3f" $x [expr {0.4 * $d}]] }
     set x [expr {$x + 0.4 * $d}]
 }
 set want {{0.000 +0.300} {0.000 -0.300} {-0.250 -0.300} {-0.250 +0.300} {0.250 +0.300} {0.250 -0.300}}
-check residue/plan [expr {[lsort $got] eq [lsort $want]}] "the plan's measured steps (ideal x1) are $got"
+check residue/plan [expr {[lsort $got] eq [lsort $want]}] "the plan's steps from rest (ideal x1) are $got"
+check residue/plan_rst [expr {$first eq {{0.000 +0.300}} && [lindex [amp::residue_plan] 0 1] eq "rst"}] \
+    "the plan does not start with amp::residual's step from 0 right after RST: $first"
+set held 1; set prev ""
+foreach p [amp::residue_plan] {
+    if {[lindex $p 1] eq "1"} {
+        if {[llength $prev] < $amp::hold || [lsearch -not -exact [lrange $prev end-[expr {$amp::hold - 1}] end] {0 0}] >= 0} { set held 0 }
+    }
+    lappend prev $p
+}
+check residue/plan_hold $held "a step from rest comes without $amp::hold hold cycles before it"
 set ok 1
 foreach d {0.75 -0.75 0.125 0.5 0} {
     foreach bp {0 1} {
@@ -346,11 +357,20 @@ check memfit/sign [expr {!$rc && [memfit_near $f 0.64 -4.9e-3 300 1e-6]}] "a mem
 lassign [memfit_case 0.64 4.9e-3 300 0] xs es
 set neg {}; foreach e $es { lappend neg [expr {-$e}] }
 check memfit/swapped_e [catch {amp::memory_fit $xs $neg}] "e of the wrong sign (a gain of -300) gave a fit"
-set bent {}
-foreach x $xs e $es { lappend bent [expr {abs($x) > 0.4 ? $e - 2e-3 * $x : $e}] }
+set bent {}; set inside 0
+foreach x $xs e $es { lappend bent [expr {abs($x) > 0.4 ? $e - 2e-3 * $x : $e}]; if {abs($x) <= 0.4} { incr inside } }
 set rc [catch {amp::memory_fit $xs $bent 0.4} f]
-check memfit/window [expr {!$rc && [memfit_near $f 0.64 4.9e-3 300 1e-6] && [dict get $f rows] == 40}] \
+check memfit/window [expr {!$rc && [memfit_near $f 0.64 4.9e-3 300 1e-6] && [dict get $f rows] == $inside - 1}] \
     "a bend beyond 0.4 V (2 mV/V) reached the fit over |x1| <= 0.4 V: $f"
+# what RST's release leaves in e (a 0.3 mV decay over the first cycles) stays out of rows from 9 on
+set kicked {}; set k 0
+foreach e $es { lappend kicked [expr {$e + 3e-4 * exp(-$k / 1.5)}]; incr k }
+set rc [catch {amp::memory_fit $xs $kicked 0.4 9} f]
+check memfit/from [expr {!$rc && [memfit_near $f 0.64 4.9e-3 300 1e-3]}] "a release transient before row 9 reached the fit: $f"
+set rc [catch {amp::memory_fit $xs $kicked 0.4 1} f]
+check memfit/from_all [expr {!$rc && ![memfit_near $f 0.64 4.9e-3 300 1e-3]}] "the same transient went unseen from row 1: $f"
+check memfit/from_bad [expr {[catch {amp::memory_fit $xs $es 0.4 0}] && [catch {amp::memory_fit $xs $es 0.4 x}] &&
+    [catch {amp::memory_fit $xs $es 0.4 [llength $xs]}]}] "a first row of 0, x or past the end gave a fit"
 set rc [catch {amp::memory_fit $xs $bent} f]
 check memfit/window_all [expr {!$rc && ![memfit_near $f 0.64 4.9e-3 300 0.01]}] "the same bend went unseen over all samples: $f"
 check memfit/window_bad [expr {[catch {amp::memory_fit $xs $es abc}] && [catch {amp::memory_fit $xs $es 0.01}]}] \
