@@ -50,8 +50,9 @@ the residue is against the step, the inward steps read 0.061-0.062 % and the out
 
 Cost: the residue run is 55 open-loop cycles against the 7 of amp::residual, so an amp run is 337
 open-loop cycles against 289 (+48; five runs in CI: +240 open-loop cycles, about 4 minutes a run
-at today's 5-6 s an open-loop cycle under CI's load). Alone at tt on the shared machine the run
-took about 3.5 minutes against 28 s.
+at today's 5-6 s an open-loop cycle under CI's load). On the shared machine the run took 189 s
+(tt, 47 cycles, the first cut) and 226-242 s (55 cycles: ss_cold, sf_hot, fs_cold) against 28 s
+for amp::residual at tt; an amp run at tt took about 25 minutes (09:40-10:05).
 
 ## Failures met
 
@@ -59,11 +60,11 @@ took about 3.5 minutes against 28 s.
 `tclsh tcl/mod.tcl tt /tmp/b.txt 16` (schematic amp1): 'Timestep too small' at 66.4203 us (16 ns
 after the clock's rising edge of cycle 170, node vcm); the bench ran it again with gear, which
 finished (chip_cycles 586: both attempts counted). Cause: a whole-chip stop at a clock edge, as in
-the notes on whole-chip transients; the deck's circuit and transient are unchanged (the new
-readings come after the transient), so the bench before this change stops there too on the
-schematic. CI simulates the extracted amp1, where mod at tt ran trapezoidal on d791a3c. Fix: none
-in the bench; under signoff a run has one attempt, so if CI's circuit ever stops there, mod at tt
-goes into spice::gear_first.
+the notes on whole-chip transients; the deck's circuit, options and transient are unchanged (the
+new readings come after the transient), so the bench before this change should stop there too on
+the schematic (not rerun to see). CI simulates the extracted amp1, where mod at tt ran
+trapezoidal on d791a3c. Fix: none in the bench; under signoff a run has one attempt, so if CI's
+circuit ever stops there, mod at tt goes into spice::gear_first.
 
 ### The memory fit over every sample left 45 uV rms
 First cut at tt: rows at every cycle gave p 0.662, w 5.14 mV/V, A 315 and 45 uV rms, the two
