@@ -193,6 +193,30 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - Open: the residue stays on gear at tight tolerances, as in every CI run; which reading is
        nearer the circuit is not settled (notes, the staircases with trapezoidal integration).
      - amp bench, int1_residual
+   * - E1: x1_peak and x2_peak read switching transients (Cs1's bottom-plate step at PH2D, Cs2x's
+       charge sharing at PH1D), not the integrators' states
+     - medium
+     - The mod bench prints the states (the differential outputs at the ends of PH1 and PH2 of every
+       counted cycle) beside the continuous peaks, and each amplifier's budget against both; the
+       rows keep the continuous peaks as a bound on the excursion. At tt, code 16 (schematic):
+       x1 0.689 Vpp as states against 1.172 continuous, x2 0.819 against 0.903 (notes, the
+       integrators' states, residue and memory). The budget on the long-run states is a row of the
+       model bench (listed: swing_long_run).
+     - mod bench, x1_state_pk_vpp and x2_state_pk_vpp at every corner in CI
+   * - E2: the residue is read from x1 = 0 only, while the step outward from +0.25 V settles worst
+       (0.112 % at ff_hot on signoff's extraction, code 9)
+     - high
+     - int1_residual_pct is the worst of the step after RST and six 1.5 FS steps from rest at
+       x1 = -0.25, 0 and +0.25 V both ways, each printed as a table line for the model's settling
+       term; the tails held by the trim (C10, 9 to 14 at ff_hot) are the circuit's repair. Schematic,
+       before C10: at most 0.076 % (sf_hot).
+     - amp bench, int1_residual, every corner in CI
+   * - E3: the level-shift memory is a linear first-order term, not a static gain
+     - medium
+     - The amp bench fits e = e0 - x1/A + m, m[n] = p m[n-1] - w dx1[n] on the residue run and prints
+       p, w, A and the fit's rms; it predicts the staircase's step part within 3 uV (tt, ff_hot,
+       schematic: p 0.68, w 5.1-5.7 mV/V, A 49-50 dB). The model carries it as such (listed: model).
+     - amp bench, amp1_mem_pole, amp1_mem_weight_mv_per_v, amp1_fit_gain_db, every corner in CI
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium
