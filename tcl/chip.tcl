@@ -42,7 +42,7 @@ proc chip::circuit {code input rst} {
         default { error "chip: unknown input '$input'" }
     }
     lappend L "rinp inps inp 1k" "rinn inns inn 1k"
-    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
+    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 2n 2n {tclk/2-2n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
     for {set k 0} {$k < 5} {incr k} {
         set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
@@ -119,7 +119,7 @@ proc chip::openloop {code input bit rst {first int1}} {
     } else {
         error "chip: unknown first stage '$first'"
     }
-    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
+    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 2n 2n {tclk/2-2n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
     if {[llength $bit] == 1} {
         set b [expr {$bit ? "{vddd}" : "0"}]
