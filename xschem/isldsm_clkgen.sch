@@ -20,12 +20,13 @@ CKC = CLK and PH1D: rises after PH1 and PH1D, falls two gates after CLK falls (P
 No latch: with CLK steady every node has one DC state.
 Performance (tb_clkgen, schematic, CLK 2 ns edges through 200 Ohm, loads PH1/PH1B 120/95 fF,
 PH1D/PH1DB 150 fF, PH2/PH2B 120/95 fF, PH2D/PH2DB 60 fF, CKC 30 fF):
-  non-overlap, smallest PH1 family against PH2 family: 3.47 ns ff_hot, 4.13 ns tt, 5.63 ns ss_cold
+  non-overlap, smallest PH1 family against PH2 family: 4.02 ns ff_hot, 4.72 ns tt, 6.36 ns ss_cold
   late edge (PH1D after PH1, PH2D after PH2 falling): 2.44 ns ff_hot, 3.26 ns tt, 5.04 ns ss_cold
-  complement skew <= 0.22 ns (sf_hot); edges 10-90% <= 1.15 ns (ss_cold)
-  PH1 and PH2 high 184.0-189.7 ns of 195.3 ns; CKC rises 0.36-0.84 ns after PH1, falls 0.31-0.71 ns before it
-  VDDD power with its loads: 4.13 uW tt (3.25 uW of it is the loads' C V^2 f), 5.34 uW ff_hot
-  whole-chip cycle (cycle_cost at tt, schematic, one thread): 2.54-2.68 s against 3.38-3.66 s with the block before
+  complement skew <= 0.22 ns (sf_hot); edges 10-90% <= 1.21 ns (ss_cold)
+  PH1 and PH2 high 183.3-189.1 ns of 195.3 ns; CKC rises 0.36-0.85 ns after PH1, falls 0.31-0.71 ns before it
+  VDDD power with its loads: 4.17 uW tt (3.25 uW of it is the loads' C V^2 f), 5.43 uW ff_hot
+In the whole chip (cycle-cost deck at ff_hot, code 16, schematic): non-overlap 3.54 ns, late edge 2.42 ns,
+CKC 0.21 ns after PH1; a cycle at tt costs 16,765 Newton iterations against 21,636 with the block before.
 Static current: leakage only. Supply 1.08-1.32 V, 0-70 C.} -400 -1500 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -60 0 0 {name=p1 lab=CLK}
 C {devices/opin.sym} -400 -20 0 0 {name=p2 lab=PH1}
@@ -84,17 +85,17 @@ C {devices/lab_pin.sym} 620 -360 0 1 {name=l14 sig_type=std_logic lab=VDDD}
 C {devices/nmos4.sym} 600 -240 0 0 {name=MNCKa model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {devices/lab_pin.sym} 620 -240 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -210 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/nmos4.sym} 720 -240 0 0 {name=MNCKb model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {devices/lab_pin.sym} 740 -240 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 -210 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/nmos4.sym} 800 -240 0 0 {name=MNCKb model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {devices/lab_pin.sym} 820 -240 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -210 0 1 {name=l18 sig_type=std_logic lab=VSS}
 N 620 -450 620 -390 {lab=ck_x}
 C {devices/lab_wire.sym} 620 -420 1 0 {name=l19 sig_type=std_logic lab=ck_x}
 N 620 -330 620 -300 {lab=CKC}
 N 620 -300 620 -270 {lab=CKC}
-N 620 -300 740 -300 {lab=CKC}
-N 740 -300 740 -270 {lab=CKC}
-N 740 -300 800 -300 {lab=CKC}
-C {devices/lab_pin.sym} 800 -300 0 1 {name=l20 sig_type=std_logic lab=CKC}
+N 620 -300 820 -300 {lab=CKC}
+N 820 -300 820 -270 {lab=CKC}
+N 820 -300 880 -300 {lab=CKC}
+C {devices/lab_pin.sym} 880 -300 0 1 {name=l20 sig_type=std_logic lab=CKC}
 N 580 -360 560 -360 {lab=PH1DB}
 N 560 -360 560 -300 {lab=PH1DB}
 N 560 -300 560 -240 {lab=PH1DB}
@@ -102,7 +103,8 @@ N 560 -240 580 -240 {lab=PH1DB}
 N 560 -300 520 -300 {lab=PH1DB}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l21 sig_type=std_logic lab=PH1DB}
 C {devices/lab_pin.sym} 580 -480 0 0 {name=l22 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 700 -240 0 0 {name=l23 sig_type=std_logic lab=clk_b}
+N 780 -240 720 -240 {lab=clk_b}
+C {devices/lab_pin.sym} 720 -240 0 0 {name=l23 sig_type=std_logic lab=clk_b}
 T {CKC = not(PH1DB or clk_b):
 rises after PH1D (so after PH1),
 falls two stages after CLK falls,
@@ -150,7 +152,7 @@ C {devices/lab_wire.sym} 1310 -300 0 0 {name=l33 sig_type=std_logic lab=a1}
 C {devices/pmos4.sym} 1760 -360 0 0 {name=MPGR1 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u m=1 extra="ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} 1780 -360 0 1 {name=l34 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 1780 -390 0 1 {name=l35 sig_type=std_logic lab=VDDD}
-C {devices/nmos4.sym} 1760 -240 0 0 {name=MNGR1 model=sg13_lv_nmos spiceprefix=X w=0.15u l=13u m=1 extra="ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
+C {devices/nmos4.sym} 1760 -240 0 0 {name=MNGR1 model=sg13_lv_nmos spiceprefix=X w=0.15u l=15u m=1 extra="ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
 C {devices/lab_pin.sym} 1780 -240 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 -210 0 1 {name=l37 sig_type=std_logic lab=VSS}
 N 1780 -330 1780 -300 {lab=b1}
@@ -164,7 +166,7 @@ C {devices/lab_pin.sym} 1680 -300 0 0 {name=l38 sig_type=std_logic lab=PH2DB}
 T {gap ramp: b1 rises at once when
 PH2D rises, falls through the weak
 long NMOS once PH2D has fallen
-(0.15/13: >= 3 ns non-overlap
+(0.15/15: >= 3 ns non-overlap
 at ff_hot)} 1700 120 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 2000 -360 0 0 {name=MPGS1 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u m=1 extra="ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} 2020 -360 0 1 {name=l39 sig_type=std_logic lab=VDDD}
@@ -409,7 +411,7 @@ C {devices/lab_wire.sym} 1310 500 0 0 {name=l104 sig_type=std_logic lab=a2}
 C {devices/pmos4.sym} 1760 440 0 0 {name=MPGR2 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u m=1 extra="ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} 1780 440 0 1 {name=l105 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 1780 410 0 1 {name=l106 sig_type=std_logic lab=VDDD}
-C {devices/nmos4.sym} 1760 560 0 0 {name=MNGR2 model=sg13_lv_nmos spiceprefix=X w=0.15u l=13u m=1 extra="ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
+C {devices/nmos4.sym} 1760 560 0 0 {name=MNGR2 model=sg13_lv_nmos spiceprefix=X w=0.15u l=15u m=1 extra="ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
 C {devices/lab_pin.sym} 1780 560 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 590 0 1 {name=l108 sig_type=std_logic lab=VSS}
 N 1780 470 1780 500 {lab=b2}
@@ -423,7 +425,7 @@ C {devices/lab_pin.sym} 1680 500 0 0 {name=l109 sig_type=std_logic lab=PH1DB}
 T {gap ramp: b2 rises at once when
 PH1D rises, falls through the weak
 long NMOS once PH1D has fallen
-(0.15/13: >= 3 ns non-overlap
+(0.15/15: >= 3 ns non-overlap
 at ff_hot)} 1700 920 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 2000 440 0 0 {name=MPGS2 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u m=1 extra="ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
 C {devices/lab_pin.sym} 2020 440 0 1 {name=l110 sig_type=std_logic lab=VDDD}

@@ -39,6 +39,29 @@ The last two rows ran back to back on the same machine, whose speed moved betwee
 design took 3.81 s earlier): the switches cut the cost by about 12 %, from the MOS that each
 iteration loads (385 to 347), not from the time points, which the clock generator sets.
 
-**Open.** The 2.3 s target is not met by what is committed. It needs the redrawn clock generator (or
-another with as few gates in series) once the whole-chip failure at node vcm at ss_cold is
-understood: every run that stopped did so at a PH1 edge or exactly at the CLK falling breakpoint.
+**The redrawn block in the product (2026-12-25).** isldsm_clkgen as now drawn: each phase's top
+plate is one NAND of its clock and a gap signal, its bottom plate one NAND of the gap signal and a
+late clock, so PHD rises with PH, and CKC (CLK and PH1D) is one NOR gate; three gates from CLK to PH2,
+four to PH1, no latch. The bench clock has 2 ns edges (the architecture, Benches and their
+figures). Runs (schematic, tt, one thread):
+
+| what | accepted | rejected | transient iterations | s a cycle |
+|---|---|---|---|---|
+| whole chip, block before, 1 ns CLK edges (cycle-cost deck, commit f9935bd) | 3,392 | 1,442 | 21,636 | 3.57, 3.74, 3.18 |
+| whole chip, block before, 2 ns CLK edges (scratch) | 3,429 | | | |
+| whole chip, redrawn block, 2 ns CLK edges (this branch) | 2,570 | 996 | 16,765 | 2.74, 2.98, 2.67 |
+| whole chip, redrawn block with its gap ramps at 0.15/13 (first cut) | 2,530 | 972 | 16,348 | 2.54, 2.68 (against 3.38, 3.66) |
+| clock generator alone, block before (tb_clkgen loads, whole-chip options, 11 cycles) | 3,471 | 1,467 | 19,329 | |
+| clock generator alone, redrawn block | 2,646 | 975 | 14,646 | |
+
+The seconds-a-cycle figures are `tclsh tcl/cycle_cost.tcl tt` run side by side, pair by pair, in a
+checkout of f9935bd and in this branch, with the machine loaded by other sessions (16-23 % less; the
+first cut, on a lighter machine, 25 % and 27 %). The iterations, which the load does not move, give
+23 % less. The CLK edge's rate changes nothing (the block before: 3,392 and 3,429 points).
+Points a cycle over cycles 4-11, by window after the CLK edge, whole chip: the block before (2 ns edges, scratch) spent 327, about 70 of
+them 10-30 ns after each edge, where its chains were still running; the redrawn block spends 245,
+in six bursts of 22-48 points (top plates open, bottom plates open, the other family closes with
+CKC and the comparator, on each edge), 8 or fewer after 12 ns and 23 in the flat parts.
+
+**Open.** The 40 % of E4 is not reached, and the clock generator alone cannot reach it
+(notes: 'clkgen: a whole-chip cycle 40 % cheaper is out of the clock generator's reach').
