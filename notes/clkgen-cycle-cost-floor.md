@@ -1,6 +1,6 @@
 # clkgen: a whole-chip cycle 40 % cheaper is out of the clock generator's reach
 
-**Failure.** The design review's E4 asks for a whole-chip cycle at least 40 % cheaper through the
+**Failure.** The design review, E4, asks for a whole-chip cycle at least 40 % cheaper through the
 clock generator. The redrawn isldsm_clkgen (three or four gates from CLK to each top-plate output,
 PHD rising with PH and CKC with PHD, 64 MOS) took 2.74, 2.98 and 2.67 s a cycle against 3.57, 3.74
 and 3.18 s for the block before it (`tclsh tcl/cycle_cost.tcl tt` in this branch and in a checkout
@@ -51,8 +51,9 @@ folder):
 - Stronger NANDs and taps, symmetric squarers, shorter or longer ramps, half or 1.5 times the
   drivers: each within 5 % of the chosen sizes, which is the spread of the measure itself.
 
-**Fix.** None inside the clock generator. The redrawn block is kept for its 25-27 %. The rest of
-the 40 % has to come from the other lever of E4 (the project's own extraction of amp1 with parallel
-devices merged, which the kit notes measured at 3.00 against 3.51 s a cycle) or from fewer
+**Fix.** None inside the clock generator. The redrawn block is kept for its 23 % (in iterations;
+16-27 % in the paired wall times). The rest of the 40 % has to come from the other lever of E4 (the
+project's own extraction of amp1 with parallel devices merged, which the kit and simulator notes,
+'Where a whole-chip cycle goes', measured at 3.00 against 3.51 s a cycle) or from fewer
 devices elsewhere in the chip; the cycle-cost deck runs schematics, so the first does not show in
 it.

@@ -22,3 +22,10 @@ generator of notes/clkgen-redesign.md): p_vddd_uw = 2.27 against 2.61 in the las
 **Open.** The redrawn clock generator (not in the product) took more of its own, 1.09 uW at tt:
 its NAND and NOR output gates have larger inputs than inverter drivers. Meeting 3 uW for the block
 with its loads still needs smaller switch gates or a larger VDDD share in the power plan.
+
+**The block of E4 (2026-12-25).** The redrawn clock generator takes more of its own: tb_clkgen at
+tt with the loads at 1 aF and 2 ns CLK edges (schematic), 0.911 uW against 0.834 uW for the block
+before on the same bench (not broken down by gate); with the loads, 4.17 uW tt and 5.43 uW ff_hot.
+In the whole chip (the cycle-cost deck at tt, code 16, cycles 4-11, schematic) VDDD takes 2.377 uW
+against 2.306 uW with the block before, inside the architecture's 3 uW; VDDA is unchanged (14.43
+uA).

@@ -61,3 +61,20 @@ in its slow edges (four long-L stages, buffers) and in CKC falling 4-6 ns before
 one switches large gates within a nanosecond of the CLK edge. Fix: none yet; the product keeps the
 old isldsm_clkgen. Its power also rose: 1.09 uW of its own at tt (tb_clkgen, loads at 1 aF) against
 0.83 uW for the old block, 4.31 against 4.09 uW with the loads.
+
+## The block now drawn, in the modulator runs (2026-12-25)
+The block of the design review's E4 as drawn now (PHD rising with PH, CKC with PHD, three or four
+gates from CLK to the top plates; the single-device switches and the old DAC of the product), with
+the bench clock's 2 ns edges. Full runs of `tclsh tcl/mod.tcl CORNER OUT CODE` (codes from CI's
+trims, 293 cycles, schematic), run as every whole-chip run outside signoff (trapezoidal first,
+then gear, then a replay with a pause; ff_hot starts with gear, as recorded in tcl/spice.tcl):
+| gap ramp | corner | attempts | track_err_fs | power_uw |
+|---|---|---|---|---|
+| 0.15/13 | ss_cold, code 25 | trapezoidal stopped at 24.2302 us (11.5 ns after a rising CLK edge, PH1, PH1D and CKC); gear ran | 0.00186 | 15.715 |
+| 0.15/13 | ff_hot, code 9 | gear ran | 0.00215 | 27.543 |
+| 0.15/15 | ss_cold, code 25 | trapezoidal stopped at 36.5234 us (the falling CLK breakpoint); gear stopped at 61.1451 us (12.3 ns after a falling edge, PH2 and PH2D); gear paused at 61.1431 us ran | 0.00186 | 15.736 |
+| 0.15/15 | ff_hot, code 9 | gear ran | 0.00215 | 27.659 |
+Every stop named node vcm. The block works in the loop (the tracking errors are CI's 0.0021-0.0025
+at every corner); the stops are the simulator's (the note on whole-chip transients), and they are
+drawn anew by the new circuit: under signoff, where a run is one attempt, the ss_cold mod run
+would need the method that runs it recorded in tcl/spice.tcl's gear_first list.

@@ -52,7 +52,7 @@ figures). Runs (schematic, tt, one thread):
 | whole chip, redrawn block, 2 ns CLK edges (this branch) | 2,570 | 996 | 16,765 | 2.74, 2.98, 2.67 |
 | whole chip, redrawn block with its gap ramps at 0.15/13 (first cut) | 2,530 | 972 | 16,348 | 2.54, 2.68 (against 3.38, 3.66) |
 | clock generator alone, block before (tb_clkgen loads, whole-chip options, 11 cycles) | 3,471 | 1,467 | 19,329 | |
-| clock generator alone, redrawn block | 2,646 | 975 | 14,646 | |
+| clock generator alone, redrawn block | 2,671 | 1,014 | 14,941 | |
 
 The seconds-a-cycle figures are `tclsh tcl/cycle_cost.tcl tt` run side by side, pair by pair, in a
 checkout of f9935bd and in this branch, with the machine loaded by other sessions (16-23 % less; the
