@@ -78,3 +78,12 @@ Every stop named node vcm. The block works in the loop (the tracking errors are 
 at every corner); the stops are the simulator's (the note on whole-chip transients), and they are
 drawn anew by the new circuit: under signoff, where a run is one attempt, the ss_cold mod run
 would need the method that runs it recorded in tcl/spice.tcl's gear_first list.
+A small count of the same ss_cold deck (code 25, the tone, 105 cycles, 2 ns CLK edges, schematic,
+one attempt each, no retries), the redrawn block against the block before:
+| method, maximum step | redrawn block | block before |
+|---|---|---|
+| gear, 18, 19 and 21 ns | 0 of 3 stopped | 0 of 3 stopped |
+| trapezoidal, 19 ns | stopped at 10.1682 us (11.7 ns after a rising CLK edge) | ran |
+With the full runs above, trapezoidal has stopped the redrawn block at ss_cold in 3 of 3 runs and
+gear in 1 of 5; too few runs to rank the blocks, but enough to say that the ss_cold mod run wants
+gear first under signoff.
