@@ -1,9 +1,6 @@
-# chip.tcl -- the whole modulator (isldsm_core) on its bench, as the architecture's bench
-# conditions give it: input through 1 kOhm per side; VCM = vdd/2 and VREFP/VREFN = VCM +- 0.25 V,
-# each from a source through 1 kOhm with 20 pF at the pin; CLK from a 1 ns-edge source through
-# 200 Ohm; BIT loaded by 20 fF. RST is held for the first rst cycles, with the transient starting
-# from the operating point that RST defines (every switched-capacitor node is then tied to a bias).
-# Power counts VDDA, VDDD, the three reference sources and the clock source.
+# chip.tcl -- the whole modulator (isldsm_core) on the architecture's bench conditions
+# the transient starts from the operating point that RST defines (every switched-capacitor node then
+# has a DC path), so RST is held for the first rst cycles
 
 source [file join [file dirname [info script]] spice.tcl]
 
