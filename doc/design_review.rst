@@ -223,5 +223,5 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - Each block's shortest bench passed at all four, none needed a repair; rerun on the bias core
        on the code, amp2's replica NMOS and the redrawn clock generator (2026-12-25): 40 runs
        passed, int1's residue at most 0.030 % at code 16, BIT toggling in every 16-cycle run,
-       the non-overlap at least 4.77 ns (schematic).
+       the non-overlap at least 4.06 ns (schematic).
      - make crossings, outside CI (doc/crossings.md)
