@@ -6,7 +6,8 @@ usage: python3 tools/readme_results.py RUNDIR RUN_NAME [README]
 RUNDIR is build/signoff/isldsm of a `signoff run signoff/isldsm.toml`; RUN_NAME says which run
 it was (date, commit, clean clone). The section between the two marker lines of the README is
 replaced by the run's spec/table.md, a paragraph of per-corner figures read from the mod and
-noise benches' command.log, and one of the swing budget (the amp and mod benches' ratios). A missing table, run folder or noise or tt figure stops with an
+noise benches' command.log, one of the swing budget (the amp and mod benches' ratios, against the
+integrators' states and the continuous peaks) and one of int1's residue and memory (amp bench). A missing table, run folder or noise or tt figure stops with an
 error; a corner whose mod run printed no figure is written as "none, the run stopped".
 """
 import os
@@ -58,18 +59,26 @@ def section(rundir, run_name):
             peaks.append(f"none, the run stopped ({corner})")
     mod_tt = mod["tt"]
 
-    # the swing budget (review C2): each amplifier's swing and its integrator's peak, per corner
-    swings = []
+    # the swing budget (reviews C2, E1): each amplifier's swing against its integrator's states'
+    # peak (the ends of PH1 and PH2) and against the continuous peak, per corner
+    swings, settling = [], []
     for corner in CORNERS:
         amp = figures(os.path.join(spec, "amp", corner, "command.log"))
+        if all(k in amp for k in ("int1_residual_pct", "amp1_mem_pole", "amp1_mem_weight_mv_per_v")):
+            settling.append(f"{amp['int1_residual_pct']:.4f} %, p {amp['amp1_mem_pole']:.3f}, "
+                            f"w {amp['amp1_mem_weight_mv_per_v']:.2f} mV/V ({corner})")
+        else:
+            settling.append(f"amp run stopped ({corner})")
         if "amp1_swing_vpp" not in amp or "amp2_swing_vpp" not in amp:
             swings.append(f"amp run stopped, no ratio ({corner})")
             continue
         a = f"amp1 {amp['amp1_swing_vpp']:.2f}, amp2 {amp['amp2_swing_vpp']:.2f} Vpp"
         m = mod[corner]
-        if "x1_pk_vpp" in m and "x2_pk_vpp" in m:
-            r = (f"swing over peak {amp['amp1_swing_vpp'] / m['x1_pk_vpp']:.3f} and "
-                 f"{amp['amp2_swing_vpp'] / m['x2_pk_vpp']:.3f}")
+        if all(k in m for k in ("x1_state_pk_vpp", "x2_state_pk_vpp", "x1_pk_vpp", "x2_pk_vpp")):
+            r = (f"states {m['x1_state_pk_vpp']:.3f} and {m['x2_state_pk_vpp']:.3f} Vpp, swing over "
+                 f"them {amp['amp1_swing_vpp'] / m['x1_state_pk_vpp']:.3f} and "
+                 f"{amp['amp2_swing_vpp'] / m['x2_state_pk_vpp']:.3f} (over the continuous peaks "
+                 f"{amp['amp1_swing_vpp'] / m['x1_pk_vpp']:.3f} and {amp['amp2_swing_vpp'] / m['x2_pk_vpp']:.3f})")
         else:
             r = "no ratio"
         swings.append(f"{a}, {r} ({corner})")
@@ -99,8 +108,13 @@ def section(rundir, run_name):
         + f"VDDD {need(mod_tt, 'p_vddd_uw', 'mod tt'):.2f}, "
         + f"references {need(mod_tt, 'p_ref_uw', 'mod tt'):.2f}.",
         "",
-        "Swing at 6 dB gain loss against the mod run's peaks (x1 for amp1, x2 for amp2; the peaks",
-        "cover the run's 288 cycles, 0.23 of the tone's period): " + "; ".join(swings) + ".",
+        "Swing at 6 dB gain loss against the mod run's peaks (x1 for amp1, x2 for amp2): the states'",
+        "peaks are the integrators' outputs at the ends of PH1 and PH2, the continuous peaks include",
+        "the switching excursions; both cover the run's 288 cycles, 0.23 of the tone's period: "
+        + "; ".join(swings) + ".",
+        "",
+        "int1's residue (the worst of seven 1.5 FS steps) and the level-shift memory's pole p and weight",
+        "w, amp bench: " + "; ".join(settling) + ".",
         "",
         "Noise is an estimate from .noise and the capacitors' kT/C, not a transient noise run",
         "(ngspice has no periodic noise analysis). No figure comes from the model yet.",
