@@ -95,9 +95,9 @@ proc trim::last_tails {h} {
     return {}
 }
 
-# The tail devices of subcircuit cell in netlist text: every NMOS with one of drain and source at vt
-# and the other at VSS, as {instance sign}, sign 1 where the drain is vt. The rule holds for the
-# schematic and for an extraction, whose devices have no names of their own.
+# The tail devices of subcircuit cell in netlist text, by instance name: every NMOS with one of
+# drain and source at vt and the other at VSS. The rule holds for the schematic and for an
+# extraction, whose devices have no names of their own and either orientation.
 proc trim::tail_devices {text cell} {
     set lines {}
     foreach line [split $text \n] {
@@ -122,8 +122,7 @@ proc trim::tail_devices {text cell} {
         if {[string index $head 0] ne "x" || [llength $w] < 6} { continue }
         lassign [string tolower $w] name d g src b model
         if {$model ne "sg13_lv_nmos"} { continue }
-        if {$d eq "vt" && $src eq "vss"} { lappend devs [list $name 1] }
-        if {$d eq "vss" && $src eq "vt"} { lappend devs [list $name -1] }
+        if {[lsort [list $d $src]] eq {vss vt}} { lappend devs $name }
     }
     if {$found != 1} { error "trim: the netlist holds $found subcircuits $cell, not one" }
     if {![llength $devs]} { error "trim: $cell has no tail device (an NMOS between vt and VSS)" }
@@ -136,7 +135,7 @@ proc trim::tail_devices {text cell} {
 proc trim::tail_expr {path devs} {
     set e {}
     foreach d $devs {
-        lappend e "abs(@n.$path.[lindex $d 0].nsg13_lv_nmos\[ids\])"
+        lappend e "abs(@n.$path.$d.nsg13_lv_nmos\[ids\])"
     }
     return [join $e " + "]
 }

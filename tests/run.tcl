@@ -172,8 +172,8 @@ set nl ".subckt isldsm_amp9 a b\nXMT0 vt vbn VSS VSS sg13_lv_nmos w=2u l=2u\n.en
 append nl ".SUBCKT isldsm_amp1 INP VSS\nX0 vt vbn VSS VSS sg13_lv_nmos ad=1p\nX1 VSS g4 vt VSS\n+ sg13_lv_nmos w=2u l=2u\n"
 append nl "X2 VSS VSS VSS VSS sg13_lv_nmos w=2u\nX3 vt g0 VSS VDDA sg13_lv_pmos w=2u\nX4 dnn INP vt VSS sg13_lv_nmos w=2u\nX5 vt vcm cap_cmim l=1u w=1u\n.ENDS\n"
 set rc [catch {trim::tail_devices $nl isldsm_amp1} devs]
-check tails/devices [expr {!$rc && $devs eq {{x0 1} {x1 -1}}}] "got: $devs"
-set e [trim::tail_expr xdut.xi1.xa {{x1 -1} {x0 1}}]
+check tails/devices [expr {!$rc && $devs eq {x0 x1}}] "got: $devs"
+set e [trim::tail_expr xdut.xi1.xa {x1 x0}]
 check tails/expr [expr {$e eq {abs(@n.xdut.xi1.xa.x1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xi1.xa.x0.nsg13_lv_nmos[ids])}}] "got: $e"
 set rc [catch {trim::tail_devices $nl isldsm_amp2} msg]
 check tails/no_cell [expr {$rc && [string match "*0 subcircuits isldsm_amp2*" $msg]}] "a missing amplifier gave: $msg"
@@ -183,7 +183,7 @@ set rc [catch {trim::tail_devices "$nl$nl" isldsm_amp1} msg]
 check tails/twice [expr {$rc && [string match "*2 subcircuits*" $msg]}] "an amplifier defined twice gave: $msg"
 if {[file exists build/netlist/isldsm_amp1.spice]} {
     set d [trim::tail_devices [spice::slurp build/netlist/isldsm_amp1.spice] isldsm_amp1]
-    check tails/amp1 [expr {[lsort [lmap x $d {lindex $x 0}]] eq {xmt0 xmt1 xmt2 xmt3 xmt4 xmt5}}] "got: $d"
+    check tails/amp1 [expr {[lsort $d] eq {xmt0 xmt1 xmt2 xmt3 xmt4 xmt5}}] "got: $d"
 }
 
 # ---- a whole-chip run that ngspice stops with 'Timestep too small' runs again from its start as
