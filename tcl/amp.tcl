@@ -1,37 +1,6 @@
-# amp.tcl -- the amp bench (the architecture, Benches: amp). Usage: tclsh tcl/amp.tcl CORNER [CODE]
-# Runs the production trim for the corner's process (unless CODE is given), holds the code, and at
-# the corner's supply and temperature measures, on the two integrators with the loop open
-# (chip::openloop: bias core, clock generator, DAC and both integrators, BIT from the bench):
-#   amp1_gain_db   gain of amp1 at output common mode, from a clocked slow differential staircase
-#                  of x1 with the CMFB running: 32 mV steps, down to -0.96 V (a prelude, not used),
-#                  up to +0.96 V and down to -0.96 V again; at the end of each PH2 the summing-node
-#                  voltage e = sp_p - sp_n and x1 are read. The up and down legs differ by a
-#                  step-direction part of e (a lagging level-shift refresh: see the note on the
-#                  staircase); their mean at equal x1 is the static curve e(x1), and the gain is
-#                  -dx1/de from local straight-line fits (+-50 mV windows).
-#   amp1_swing_vpp the range of x1 (differential, peak to peak) over which that gain stays within
-#                  6 dB of its value at x1 = 0
-#   amp2_gain_db, amp2_swing_vpp  the same for amp2 from a staircase of x2 (amp::staircase2: x1
-#                  from an ideal source, one leg up after a prelude)
-#   amp1_swing_over_x1_budget, amp2_swing_over_x2_budget  each swing against the peak that the
-#                  swing budget allows its integrator (chip::swing_budget; review C2)
-#   int1_residual_pct  the worst residue over six 1.5 FS steps (u - v = +-0.75 V, x1 moves about
-#                  0.3 V) from rest at x1 = -0.25, 0 and +0.25 V in both directions (review E2) and
-#                  amp::residual's step from 0 right after RST: x1 at the end of PH2 against x1 at
-#                  the end of the following PH1, in % of the step (R1), as amp::residual reads it;
-#                  one transient (amp::residues). The six from rest a table line each, residue:
-#                  start_v, step_v, residue_pct, residue_mv (signed, end of PH1 less end of PH2),
-#                  hold_drift_pct (the same reading in the hold cycle before the step); the step
-#                  after RST as int1_residual_after_rst_pct
-#   int1_start_v, int1_step_v  the start and the step of the worst
-#   amp1_mem_pole, amp1_mem_weight_mv_per_v, amp1_fit_gain_db, amp1_fit_offset_mv,
-#   amp1_fit_rms_uv  the level-shift memory (review E3), fitted to the summing-node error at the
-#                  end of each PH2 of the same transient: e = e0 - x1/A + m, m[n] = p m[n-1] -
-#                  w (x1[n] - x1[n-1]) (amp::memory_fit), on the cycles from the first step from
-#                  rest on with |x1| <= 0.4 V;
-#                  amp1_mem_step_part_mv, the staircase's e_step_part_mv that the fit predicts
-#   the four phase margins, from tcl/stab.tcl (stab::margins)
-# and prints the operating point beside them (R4): tail drop, source drop, CMFB node, output CM.
+# amp.tcl -- the amp bench: both amplifiers' gain and swing, int1's residue and memory, the loop margins
+# usage: tclsh tcl/amp.tcl CORNER [CODE]; no bench trusts a DC operating point (the floating nodes of
+# the switched-capacitor loops), so every figure comes from a clocked transient or a tied .ac
 
 source [file join [file dirname [info script]] trim.tcl]
 source [file join [file dirname [info script]] stab.tcl]

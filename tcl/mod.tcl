@@ -1,25 +1,5 @@
-# mod.tcl -- the whole modulator on transistors: 2.07 kHz at -6 dBFS for 288 clock cycles after RST,
-# with the trim code held (the architecture, Benches: mod). Usage:
-#   tclsh tcl/mod.tcl CORNER [OUTFILE [CODE]]  (make sim CORNER=c; under signoff the corner is signoff's)
-# Runs the production trim at 1.2 V and 27 C for the corner's process, then the modulator at the
-# corner's supply and temperature with that code. Prints:
-#   track_err_fs  rms error of the sinc2(32)-filtered bitstream against the same filter of the
-#                 input (delayed by the STF's two cycles), over the cycles where the filter is full
-#   power_uw      VDDA, VDDD, the three reference sources and the clock source, over the 288 cycles
-#   x1_pk_vpp, x2_pk_vpp   peak-to-peak of the integrator outputs (differential), over the 288
-#                 cycles: 0.23 of the tone's period, so not the peaks of a whole period
-#   amp1_budget_over_x1_pk, amp2_budget_over_x2_pk  the amplifiers' swing budget against those
-#                 peaks (chip::swing_budget; review C2)
-#   x1_state_pk_vpp, x2_state_pk_vpp  the integrators' states: max minus min of the differential
-#                 values at the end of PH1 and at the end of PH2 of every counted cycle (the
-#                 architecture, Integrator states and transients; review E1), with the phase and
-#                 cycle of each extreme, and each phase's own span (x1_ph1_pk_vpp, x1_ph2_pk_vpp ..)
-#   amp1_budget_over_x1_state_pk, amp2_budget_over_x2_state_pk  the swing budget against them
-#   ideal_track_err_fs     the same figure for the ideal loop equations on the same input
-#   held_ratio_min, held_ratio_max  the VDDA current with the trim code held at 1.08 and 1.32 V and
-#                  0 and 70 C, against the trimmed current (R2; this bench runs once a corner, the
-#                  first sample, so the held grid is here and not in the trim row's samples)
-# and writes the bitstream (one 0/1 per cycle) to OUTFILE.
+# mod.tcl -- the whole modulator on transistors, 2.07 kHz at -6 dBFS for 288 cycles, trim code held
+# usage: tclsh tcl/mod.tcl CORNER [OUTFILE [CODE]]; a given CODE skips the trim (design work only)
 
 source [file join [file dirname [info script]] trim.tcl]
 
