@@ -41,9 +41,11 @@ proc chip::circuit {code input rst} {
     lappend L "rinp inps inp 1k" "rinn inns inn 1k"
     lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 2n 2n {tclk/2-2n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
+    # the code pins through 10 kOhm and 1 pF, a register's output on its wire: a trim step then
+    # reaches the bias and tail arrays in some 20 ns, not within one time point
     for {set k 0} {$k < 5} {incr k} {
         set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
-        lappend L "vc$k code$k 0 $v"
+        lappend L "vc$k codes$k 0 $v" "rc$k codes$k code$k 10k" "cc$k code$k 0 1p"
     }
     lappend L "xdut vdda vddd 0 inp inn vcm vrefp vrefn clk rst code0 code1 code2 code3 code4 bit isldsm_core"
     lappend L [chip::nodeset xdut.]
@@ -73,6 +75,9 @@ proc chip::nodeset {p} {
     set L {}
     foreach n {ph1 ph1d ph2b ph2db} { lappend L "v(${p}$n)={vddd}" }
     foreach n {ph1b ph1db ph2 ph2d} { lappend L "v(${p}$n)=0" }
+    # the bias core near its running point: with the phases' hints alone, the operating point of
+    # a mismatch sample (ss, 1.2 V, 27 C, sample 3) found no solution at all
+    lappend L "v(${p}xbias.pgate)={vdd-0.45}" "v(${p}xbias.ngate)=0.3"
     return ".nodeset [join $L]"
 }
 
@@ -131,9 +136,11 @@ proc chip::openloop {code input bit rst {first int1}} {
         lappend L "vbit bits 0 pwl([join $pp])" "vbitb bitbs 0 pwl([join $pn])"
     }
     lappend L "rbit bits bit 1k" "rbitb bitbs bitb 1k"
+    # the code pins through 10 kOhm and 1 pF, a register's output on its wire: a trim step then
+    # reaches the bias and tail arrays in some 20 ns, not within one time point
     for {set k 0} {$k < 5} {incr k} {
         set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
-        lappend L "vc$k code$k 0 $v"
+        lappend L "vc$k codes$k 0 $v" "rc$k codes$k code$k 10k" "cc$k code$k 0 1p"
     }
     lappend L "xbias ib1 ib2 ib3 code0 code1 code2 code3 code4 vdda 0 isldsm_bias"
     lappend L "xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckc vddd 0 isldsm_clkgen"

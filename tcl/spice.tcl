@@ -61,10 +61,7 @@ namespace eval spice {
     # startup_release.sp, the signoff decks run alone at all five corners with both methods):
     # trapezoidal stopped the ramp at tt (10.5609 us) and ran the nine others; gear stopped the
     # release at ff_hot (16.4188 us) and ran the nine others.
-    # The redrawn clock generator with 2 ns bench clock edges (2026-12-25, schematic, outside
-    # signoff): trapezoidal stopped the mod run at ss_cold in 3 of 3 runs, gear in 0 of 3 at 105
-    # cycles (notes, the clock generator redrawn).
-    variable gear_first {{trim_* fs_cold} {mod ff_hot} {mod sf_hot} {mod ss_cold} {startup_ramp tt}}
+    variable gear_first {{trim_* fs_cold} {mod ff_hot} {mod sf_hot} {startup_ramp tt}}
 }
 
 proc spice::under_signoff {} {

@@ -87,3 +87,17 @@ one attempt each, no retries), the redrawn block against the block before:
 With the full runs above, trapezoidal has stopped the redrawn block at ss_cold in 3 of 3 runs and
 gear in 1 of 5; too few runs to rank the blocks, but enough to say that the ss_cold mod run wants
 gear first under signoff.
+
+## Not kept again: CI's trims stopped (2026-12-25)
+The redrawn block (the section above) went into a CI run on a clean clone (commit f738153, with the
+bias core on the trim code and the merged extraction of amp1). Of the first twelve trim sessions,
+under trapezoidal as signoff's one attempt, two stopped with 'Timestep too small' 7-8 ns after a
+rising CLK edge (tt sample 1 at 18.7584 us, ff_hot sample 2 at 10.1632 us, node vcm), where the
+redrawn block switches the top plates, PHD and CKC within a nanosecond of each other; the eight
+trim sessions of `signoff sim ... trim` at ss_cold and ff_hot on the old block, a few hours before,
+had run without a stop. With a stop voiding a run under signoff, the CI run could not pass, and it
+was stopped. The product keeps the old isldsm_clkgen with the 2 ns bench clock edges, on which the
+project had counted 0 of 6 stopped 100-cycle runs at ff_hot; tb_clkgen (2 ns edges, schematic):
+gap_min_ns 3.756 at ff_hot (4.27 tt, 5.72 ss_cold, 5.50 sf_hot, 4.83 fs_cold), late_min_ns 2.72
+at ff_hot, ckc_ok 1 at all five corners. The cycle cost that the redrawn block saved (16-27 %, notes
+on the clock generator's cost) waits for the stops' cause (notes, whole-chip transients).
