@@ -217,6 +217,28 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        p, w, A and the fit's rms; it predicts the staircase's step part within 3 uV (tt, ff_hot,
        schematic: p 0.68, w 5.1-5.7 mV/V, A 49-50 dB). The model carries it as such (listed: model).
      - amp bench, amp1_mem_pole, amp1_mem_weight_mv_per_v, amp1_fit_gain_db, every corner in CI
+   * - E4: the whole-chip cycle is spent at the clock edges; CI at 72 minutes before the model
+     - high
+     - amp1's extraction with parallel fingers merged (w summed, ng the count, shorted dummies
+       dropped; 143 MOS to 83), signed off as the project's own extraction: 3.37 against 3.89 s a
+       cycle at tt side by side (13 %), the amp bench's figures within 0.02 dB. The redrawn clock
+       generator (three or four gates an edge) saved 16-27 % more but stopped two of CI's first
+       twelve trims, so the old one stays (D9); bench clock edges 2 ns. The 40 % is not reached.
+     - .ci/run's cycle cost and wall time (doc/ci_budget.md)
+   * - D9: the redrawn clock generator stops whole-chip runs under trapezoidal (trims at tt and
+       ff_hot in CI of f738153; the mod run at ss_cold in 3 of 3 outside signoff)
+     - high
+     - Not kept; the old block with 2 ns clock edges meets tb_clkgen at the five corners (gap
+       3.76 ns at ff_hot). D4's cause stays open (notes, the clock generator redrawn).
+     - every chip bench in CI; tb_clkgen
+   * - D10: a trim's operating point found no solution at ss, 1.2 V, 27 C, mismatch sample 3
+       (CI of f738153): every node NaN after gmin and source stepping
+     - high
+     - The chip's nodeset gives the bias core's PMOS and NMOS gates near their running point
+       besides the phases; the same deck then converges (with either clock generator), and a trim
+       step reaches the code pins through 10 kOhm and 1 pF, a register's output on its wire
+       (notes, whole-chip transients).
+     - every chip bench in CI
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium

@@ -282,3 +282,27 @@ show: shorter steps on the edges (trtol 1, 2 ns edges, a 5 ns maximum step) make
 rarer, and a pause before the stop, which moves the sequence of steps, passes it. It is a property
 of the simulator's OSDI interface, not of the circuit; nothing in the project can change it, so a
 run's first failure has to be avoided, and the records above are how.
+
+## An operating point with no solution: a trim at ss, mismatch sample 3 (2026-12-25)
+
+### Failure
+In CI on commit f738153 (the bias core on the trim code, the redrawn clock generator) the trim at
+ss_cold, 1.2 V, 27 C, mismatch sample 3 ended before its first time point: 'Transient op failed,
+timestep too small', after dynamic and true gmin stepping and source stepping had failed, every
+node NaN. The other samples and corners found their operating points.
+
+### Cause and fix
+The deck's nodeset gave the phases of the clock generator their PH1 state and nothing else; from
+there Newton's iterations left the bias core, whose loop has a zero-current state too, and never
+came back. The same deck (cut from CI's run folder, operating point only) converges without the
+nodeset, and with the nodeset plus the bias core's gates near their running point (PGATE at VDDA -
+0.45 V, NGATE at 0.3 V; the solution has 0.752 and 0.212 V), with either clock generator. The chip's
+nodeset (chip::nodeset) now holds both. A nodeset is a hint for the first iterations, not a
+constraint: the solution is ngspice's.
+
+Also in that run, two trims stopped 7-8 ns after a rising CLK edge, 2.3 and 6.2 us after their
+last code change; the redrawn clock generator was withdrawn for it (notes, the clock generator
+redrawn). The code pins now reach the chip through 10 kOhm and 1 pF (a register's output on its
+wire), so that a code step no longer lands within one time point on the bias and tail arrays' gate
+switches: the schematic trim at tt that had stopped at 18.37 us under trapezoidal then ran its
+whole search.
