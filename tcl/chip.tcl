@@ -41,12 +41,7 @@ proc chip::circuit {code input rst} {
     lappend L "rinp inps inp 1k" "rinn inns inn 1k"
     lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 2n 2n {tclk/2-2n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
-    # the code pins through 10 kOhm and 1 pF, a register's output on its wire: a trim step then
-    # reaches the bias and tail arrays in some 20 ns, not within one time point
-    for {set k 0} {$k < 5} {incr k} {
-        set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
-        lappend L "vc$k codes$k 0 $v" "rc$k codes$k code$k 10k" "cc$k code$k 0 1p"
-    }
+    lappend L [chip::code_pins $code]
     lappend L "xdut vdda vddd 0 inp inn vcm vrefp vrefn clk rst code0 code1 code2 code3 code4 bit isldsm_core"
     lappend L [chip::nodeset xdut.]
     lappend L "cbit bit 0 20f"
@@ -63,6 +58,17 @@ proc chip::power_meas {t0 t1} {
         lappend L "meas tran ${p}_w avg $p from=$t0 to=$t1"
     }
     lappend L "meas tran ivdda_a avg i(vdda) from=$t0 to=$t1"
+    return [join $L \n]
+}
+
+# The code pins (code 0..31) through 10 kOhm and 1 pF, a register's output on its wire: a trim step
+# then reaches the bias and tail arrays in some 20 ns, not within one time point.
+proc chip::code_pins {code} {
+    set L {}
+    for {set k 0} {$k < 5} {incr k} {
+        set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
+        lappend L "vc$k codes$k 0 $v" "rc$k codes$k code$k 10k" "cc$k code$k 0 1p"
+    }
     return [join $L \n]
 }
 
@@ -136,12 +142,7 @@ proc chip::openloop {code input bit rst {first int1}} {
         lappend L "vbit bits 0 pwl([join $pp])" "vbitb bitbs 0 pwl([join $pn])"
     }
     lappend L "rbit bits bit 1k" "rbitb bitbs bitb 1k"
-    # the code pins through 10 kOhm and 1 pF, a register's output on its wire: a trim step then
-    # reaches the bias and tail arrays in some 20 ns, not within one time point
-    for {set k 0} {$k < 5} {incr k} {
-        set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
-        lappend L "vc$k codes$k 0 $v" "rc$k codes$k code$k 10k" "cc$k code$k 0 1p"
-    }
+    lappend L [chip::code_pins $code]
     lappend L "xbias ib1 ib2 ib3 code0 code1 code2 code3 code4 vdda 0 isldsm_bias"
     lappend L "xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckc vddd 0 isldsm_clkgen"
     set o1 [expr {$first eq "int1" ? "x1p x1n" : "x1p_u x1n_u"}]
