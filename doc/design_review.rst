@@ -243,7 +243,7 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium
      - Each block's shortest bench passed at all four, none needed a repair; rerun on the bias core
-       on the code, amp2's replica NMOS and the redrawn clock generator (2026-12-25): 40 runs
-       passed, int1's residue at most 0.030 % at code 16, BIT toggling in every 16-cycle run,
-       the non-overlap at least 4.06 ns (schematic).
+       on the code, amp2's replica NMOS in 1u fingers and 2 ns bench clock edges (2026-12-25): 40
+       runs passed, int1's residue at most 0.035 % at code 16, BIT toggling in every 16-cycle run,
+       the non-overlap at least 3.72 ns (schematic).
      - make crossings, outside CI (doc/crossings.md)
