@@ -12,8 +12,11 @@ tail current).
 
 The whole modulator runs on transistors at every corner, with a bench behind every transistor row
 of the specification; amp1 is drawn (layout/, Magic with the kit's generators) and every bench
-simulates its extraction. Not built yet: the real-number model and its agreement run, the control
-logic and its flow, and the review's repairs listed in signoff/pending. ngspice stops a
+simulates its extraction, the project's own with parallel fingers merged (layout/README.md). The
+real-number model (model/) and the spectrum tool (tools/spectrum.py) run on hand-written parameter
+files (`make model PARAMS=FILE`); not built yet: the model bench that takes its parameters from a
+corner's block simulations, the agreement run, the control logic and its flow, and the rows listed
+in signoff/pending. ngspice stops a
 whole-chip transient now and then with 'Timestep too small' at a clock edge, the same deck always
 at the same point. Outside signoff such a run is run again from its start with the other
 integration method, then replayed with a pause just before the stop, which passes it; under
@@ -131,7 +134,8 @@ jobs: `make trim CORNER=ss` (the production trim: code, current, spread, held cu
 `make amp`, `make noise`, `make startup`, `make leaf`, `make layout` (amp1 drawn in Magic, then the
 kit's DRC, netgen LVS and capacitance extraction in build/layout; layout/README.md),
 `make crossings` (each block's shortest bench beyond the corners, outside CI; doc/crossings.md),
-`make signoff`; `make model` and `make flow` say that their parts are not built yet.
+`make signoff`, `make model PARAMS=FILE` (the real-number model on a parameter file, SNDR, SFDR and
+THD; tests/cases/model/ holds examples); `make flow` says that its part is not built yet.
 
 ## Sign-off
 
