@@ -153,7 +153,9 @@ xschem/ leaf schematics; spice/ the hand-written levels above them (isldsm_int1,
 isldsm_comp, isldsm_core); benches/ decks (benches/leaf/ one per leaf, startup_ramp.sp and startup_release.sp, amp1_cm.sp);
 tcl/ product scripts (spice.tcl runs ngspice, corner.tcl reads the corners from the limits,
 trim.tcl is the production trim, mod.tcl, amp.tcl, stab.tcl, noise.tcl, startup.tcl, crossings.tcl,
-ci_cycles.tcl, cycle_cost.tcl); layout/ the drawn amp1 (isldsm_amp1.tcl, flow.sh); tools/netlist.sh;
+ci_cycles.tcl, cycle_cost.tcl); layout/ the drawn amp1 (isldsm_amp1.tcl, flow.sh, merge.py for the
+merged extraction); model/ the real-number model, its testbench, run and test scripts;
+tools/netlist.sh; tools/spectrum.py (SNDR, SFDR and THD of a bitstream) and its tests;
 tools/readme_results.py (writes the results section above from a sign-off run: `make results`);
 signoff/ (isldsm.toml, isldsm_amp1.toml, the locked limits' copy, pending); tests/ (run.tcl,
 cases/, faults/); doc/ (design_review.rst, the review table; ci_budget.md; crossings.md; the layout
