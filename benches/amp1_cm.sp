@@ -3,7 +3,7 @@
 * Ci1 (1.875 pF) from each output back to its input, Cs1 (0.75 pF) with its top plate at VICM in PH1
 * and on the summing node in PH2, its bottom plate at VCM; Cs2x (0.4 pF) of the next stage as load.
 * RST ties the summing nodes to VICM and the outputs to VCM for 5 cycles, as in isldsm_int1.
-* Clocks at 2.56 MHz, 5 ns gaps, 2 ns edges through 200 Ohm; IBIAS 0.5 uA from a current source in
+* Clocks at 2.56 MHz, 5 ns gaps, 1 ns edges through 200 Ohm; IBIAS 0.5 uA from a current source in
 * place of the bias core; VCM = vdd/2 from 1 kOhm with 20 pF at the pin; code 16.
 * cm_err_mv = |mean of (OUTP + OUTN)/2 over the last cycle - VCM| after 40 cycles; out_dm_mv and vicm_v
 * are printed beside it.
@@ -16,10 +16,10 @@ cref vcm 0 20p
 ibias vdda ibias 0.5u
 
 * clocks and reset
-vp1 p1s 0 pulse(0 {vddd} 0 2n 2n {tclk/2-7n} {tclk})
-vp1b p1bs 0 pulse({vddd} 0 0 2n 2n {tclk/2-7n} {tclk})
-vp2 p2s 0 pulse(0 {vddd} {tclk/2} 2n 2n {tclk/2-7n} {tclk})
-vp2b p2bs 0 pulse({vddd} 0 {tclk/2} 2n 2n {tclk/2-7n} {tclk})
+vp1 p1s 0 pulse(0 {vddd} 0 1n 1n {tclk/2-6n} {tclk})
+vp1b p1bs 0 pulse({vddd} 0 0 1n 1n {tclk/2-6n} {tclk})
+vp2 p2s 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2-6n} {tclk})
+vp2b p2bs 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-6n} {tclk})
 vrs rsts 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)
 rp1 p1s ph1 200
 rp1b p1bs ph1b 200

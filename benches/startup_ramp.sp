@@ -36,7 +36,7 @@ rrna vrnas vrefn_a 1k
 crna vrefn_a 0 20p
 rinpa vcmas inp_a 1k
 rinna vcmas inn_a 1k
-vclka clkas 0 pulse(0 {vddd} 0 2n 2n {tclk/2-2n} {tclk})
+vclka clkas 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
 rclka clkas clk_a 200
 vrsta rst_a 0 pwl(0 0 2u {vddd} 2.001u 0)
 xa vdda_a vddd_a 0 inp_a inn_a vcm_a vrefp_a vrefn_a clk_a rst_a 0 0 0 0 vdda_a bit_a isldsm_core

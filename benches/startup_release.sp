@@ -35,7 +35,7 @@ rrnb vrnbs vrefn_b 1k
 crnb vrefn_b 0 20p
 rinpb vcmbs inp_b 1k
 rinnb vcmbs inn_b 1k
-vclkb clkbs 0 pulse(0 {vddd} 0 2n 2n {tclk/2-2n} {tclk})
+vclkb clkbs 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
 rclkb clkbs clk_b 200
 vrstb rst_b 0 pwl(0 {vddd} {t0} {vddd} {t0+1n} 0)
 xb vdda_b vddd_b 0 inp_b inn_b vcm_b vrefp_b vrefn_b clk_b rst_b 0 0 0 0 vdda_b bit_b isldsm_core

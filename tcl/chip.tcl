@@ -39,7 +39,7 @@ proc chip::circuit {code input rst} {
         default { error "chip: unknown input '$input'" }
     }
     lappend L "rinp inps inp 1k" "rinn inns inn 1k"
-    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 2n 2n {tclk/2-2n} {tclk})" "rclk clks clk 200"
+    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
     lappend L [chip::code_pins $code]
     lappend L "xdut vdda vddd 0 inp inn vcm vrefp vrefn clk rst code0 code1 code2 code3 code4 bit isldsm_core"
@@ -127,7 +127,7 @@ proc chip::openloop {code input bit rst {first int1}} {
     } else {
         error "chip: unknown first stage '$first'"
     }
-    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 2n 2n {tclk/2-2n} {tclk})" "rclk clks clk 200"
+    lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
     if {[llength $bit] == 1} {
         set b [expr {$bit ? "{vddd}" : "0"}]

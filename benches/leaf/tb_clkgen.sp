@@ -1,6 +1,6 @@
 * tb_clkgen -- isldsm_clkgen: non-overlap, early/late edges, complement skew, edges, CKC, VDDD power.
 * Conditions: the corner's vddd on VDDD (ideal bench supply, its current is the block's power with
-* its loads), the corner's temperature. CLK: 2.56 MHz, 50% duty, 0 to vddd with 2 ns edges, through
+* its loads), the corner's temperature. CLK: 2.56 MHz, 50% duty, 0 to vddd with 1 ns edges, through
 * 200 Ohm. Loads (estimated switch gates and lines): PH1 120 fF, PH1B 95 fF; PH1D, PH1DB 150 fF;
 * PH2 120 fF, PH2B 95 fF; PH2D, PH2DB 60 fF; CKC 30 fF (PH1B and PH2B lost the PMOS gates of the
 * top-plate switches, single NMOS now: 26 fF each at tt, from the 6u gate charge). Starts from the DC point with CLK low; edges are measured in the
@@ -13,7 +13,7 @@
 
 .param tclk=390.625n
 vvddd vddd 0 {vddd}
-vclk clk_src 0 pulse(0 {vddd} 20n 2n 2n {tclk/2-2n} {tclk})
+vclk clk_src 0 pulse(0 {vddd} 20n 1n 1n {tclk/2-1n} {tclk})
 rclk clk_src clk 200
 xdut clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckc vddd 0 isldsm_clkgen
 c1 ph1 0 120f

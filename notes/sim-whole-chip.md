@@ -306,3 +306,13 @@ redrawn). The code pins now reach the chip through 10 kOhm and 1 pF (a register'
 wire), so that a code step no longer lands within one time point on the bias and tail arrays' gate
 switches: the schematic trim at tt that had stopped at 18.37 us under trapezoidal then ran its
 whole search.
+
+## 2 ns bench clock edges stopped trims (2026-12-25)
+With the bench clock's edges at 2 ns (the architecture allows 1 to 2 ns; chosen for the design
+review's E4 after 0 of 6 stops in mod runs at ff_hot under gear), CI's trims stopped far more often
+than before: two of the first twelve in the CI run of f738153, two of about twelve in the run of
+d370911 (ss_cold sample 3 at 30.66 us, ff_hot sample 4 at 12.90 us, trapezoidal). Counted on the
+same circuit (`signoff sim signoff/isldsm.toml trim --corner ss_cold --samples 4`, trapezoidal, one
+attempt each): 2 ns edges with the merged extraction 1 of 4 stopped (CI), the same under gear 1 of 4,
+2 ns edges with signoff's extraction 2 of 4, 1 ns edges with the merged extraction 0 of 4. The bench
+clock has 1 ns edges again; the stops' cause stays open (D4).
