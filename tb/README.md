@@ -27,8 +27,8 @@ its bit goes back into bit_i.
 tb_isldsm_ctrl runs the ideal model (no parameter file) through isldsm_ctrl with a -6 dBFS tone at
 bin 53 of 65,536. Its own reference computes every output from the inputs: the register's reset
 value and writes, the hold from the start-up row's 20 us at 2.56 MHz (ceil(51.2) = 52 cycles), dvalid_o,
-and dout_o from the loop's equations, restarted at each release. Each output is compared before
-every rising edge (4,481 comparisons), and dout_o also against bit_i a cycle earlier. The run
+and dout_o from the loop's equations, restarted at each release. Every output is compared half a
+period after each of the 4,481 rising edges, and dout_o also against bit_i a cycle earlier. The run
 covers a write during reset (ignored), writes with en low, during the hold and on consecutive
 cycles, every code once, en dropped for three cycles and for one cycle inside a hold, and a reset
 asserted between edges in the middle of the bitstream, after which every output must take its
