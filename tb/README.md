@@ -49,4 +49,25 @@ as comment lines.
 ## Planted fault
 
 tests/faults/ctrl_trim_reset_15.patch sets the trim register's reset value to 15. Applied to a copy
-of the project, `tclsh tb/run.tcl` gives failures = 618 against 0 on the clean copy.
+of the project, `tclsh tb/run.tcl` gives failures = 618 against 0 on the clean copy (commit
+a8489ec).
+
+## Figures
+
+`signoff sim signoff/isldsm.toml logic` and `... flow` on commit 8a29c9f, with the logic and flow
+benches in the configuration; the flow took 105 s on two threads with the machine loaded.
+
+| figure | value |
+|---|---|
+| failures | 0 |
+| unknown_outputs | 0 |
+| route_violations | 0 |
+| setup_slack_slow_ns | 233.74 |
+| hold_slack_slow_ns | 0.371 |
+| setup_slack_fast_ns | 234.11 |
+| hold_slack_fast_ns | 0.154 |
+
+The setup slacks are those of bit_i's input budget (0.4 of a period); between registers the
+worst setup slack is 390.0 ns at the fast corner. The hold slacks are between registers
+(int_rst_o's register to the step register at the fast corner), after the flow's hold repair
+with 0.1 ns of margin.
