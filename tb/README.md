@@ -69,5 +69,5 @@ benches in the configuration; the flow took 105 s on two threads with the machin
 
 The setup slacks are those of bit_i's input budget (0.4 of a period); between registers the
 worst setup slack is 390.0 ns at the fast corner. The hold slacks are between registers
-(int_rst_o's register to the step register at the fast corner), after the flow's hold repair
+(at the step register's input, at both corners), after the flow's hold repair
 with 0.1 ns of margin.
