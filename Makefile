@@ -12,6 +12,8 @@
 #   make layout             amp1 drawn in Magic, then DRC, LVS and capacitance-only extraction (build/layout)
 #   make results RUN=".."   the README's results section from the last sign-off run in build/
 #   make model PARAMS=F     the real-number model on parameter file F: SNDR, SFDR, THD, DC means
+#   make logic              isldsm_ctrl's bench around the model and its reset test (Icarus)
+#   make flow               isldsm_ctrl through the stock OpenROAD flow: violations, slacks
 # CORNER takes a corner of the limits (tt ss_cold ff_hot sf_hot fs_cold) or its process (tt ss ff sf fs).
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
@@ -20,7 +22,7 @@ LEAVES := $(sort $(wildcard xschem/*.sch))
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(LEAVES))
 LEAF_BENCHES := $(sort $(wildcard benches/leaf/tb_*.sp))
 
-.PHONY: netlist sim trim amp noise startup leaf crossings test signoff results model layout flow clean
+.PHONY: netlist sim trim amp noise startup leaf crossings test signoff results model layout logic flow clean
 
 netlist: $(NETLISTS)
 
@@ -59,6 +61,8 @@ test: netlist
 	tclsh tests/run.tcl
 	python3 tools/test_spectrum.py
 	tclsh model/test_model.tcl
+	verilator --lint-only -Wall rtl/isldsm_ctrl.sv
+	tclsh tb/test_run.tcl
 
 # the README's results section from the last sign-off run in build/ (RUN names that run)
 results:
@@ -77,8 +81,13 @@ model:
 	@test -n "$(PARAMS)" || { echo "make model: give PARAMS=FILE (a corner's parameter file from its block results is not built yet)" >&2; exit 2; }
 	tclsh model/run.tcl $(PARAMS)
 
+# isldsm_ctrl's bench around the model and its reset test (Icarus): failures, unknown_outputs
+logic:
+	tclsh tb/run.tcl
+
+# isldsm_ctrl through the kit's stock OpenROAD flow: route_violations, slacks at slow and fast
 flow:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+	flow/flow.sh
 
 clean:
 	rm -rf build
