@@ -223,14 +223,21 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        dropped; 143 MOS to 83), signed off as the project's own extraction: 3.37 against 3.89 s a
        cycle at tt side by side (13 %), the amp bench's figures within 0.02 dB. The redrawn clock
        generator (three or four gates an edge) saved 16-27 % more but stopped two of CI's first
-       twelve trims, so the old one stays (D9); bench clock edges 2 ns. The 40 % is not reached.
+       twelve trims, so the old one stays (D9); 2 ns bench clock edges stopped trims too, so they
+       stay at 1 ns (D11). The 40 % is not reached.
      - .ci/run's cycle cost and wall time (doc/ci_budget.md)
    * - D9: the redrawn clock generator stops whole-chip runs under trapezoidal (trims at tt and
        ff_hot in CI of f738153; the mod run at ss_cold in 3 of 3 outside signoff)
      - high
-     - Not kept; the old block with 2 ns clock edges meets tb_clkgen at the five corners (gap
-       3.76 ns at ff_hot). D4's cause stays open (notes, the clock generator redrawn).
+     - Not kept; the old block stays (with 2 ns clock edges it met tb_clkgen at the five corners,
+       gap 3.76 ns at ff_hot). D4's cause stays open (notes, the clock generator redrawn).
      - every chip bench in CI; tb_clkgen
+   * - D11: with 2 ns bench clock edges, trims stopped in 1-2 of 4 mismatch samples at ss_cold
+       (either extraction, either method; CI of d370911)
+     - high
+     - The bench clock has 1 ns edges again: 0 of 4 stopped on the same circuit (notes,
+       whole-chip transients). D4's cause stays open.
+     - every chip bench in CI
    * - D10: a trim's operating point found no solution at ss, 1.2 V, 27 C, mismatch sample 3
        (CI of f738153): every node NaN after gmin and source stepping
      - high
@@ -243,7 +250,7 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium
      - Each block's shortest bench passed at all four, none needed a repair; rerun on the bias core
-       on the code, amp2's replica NMOS in 1u fingers and 2 ns bench clock edges (2026-12-25): 40
-       runs passed, int1's residue at most 0.035 % at code 16, BIT toggling in every 16-cycle run,
-       the non-overlap at least 3.72 ns (schematic).
+       on the code and amp2's replica NMOS in 1u fingers (2026-12-25, with 2 ns bench clock edges,
+       since back at 1 ns): 40 runs passed, int1's residue at most 0.035 % at code 16, BIT
+       toggling in every 16-cycle run, the non-overlap at least 3.72 ns (schematic).
      - make crossings, outside CI (doc/crossings.md)

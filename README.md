@@ -15,8 +15,10 @@ of the specification; amp1 is drawn (layout/, Magic with the kit's generators) a
 simulates its extraction, the project's own with parallel fingers merged (layout/README.md). The
 real-number model (model/) and the spectrum tool (tools/spectrum.py) run on hand-written parameter
 files (`make model PARAMS=FILE`); not built yet: the model bench that takes its parameters from a
-corner's block simulations, the agreement run, the control logic and its flow, and the rows listed
-in signoff/pending. ngspice stops a
+corner's block simulations, the agreement run, and the rows listed in signoff/pending. The control
+logic (rtl/isldsm_ctrl.sv: trim register, reset sequence, bitstream register) has a self-checking
+bench around the model and a reset test in Icarus, and goes through the kit's stock OpenROAD flow
+(tb/README.md, flow/flow.sh). ngspice stops a
 whole-chip transient now and then with 'Timestep too small' at a clock edge, the same deck always
 at the same point. Outside signoff such a run is run again from its start with the other
 integration method, then replayed with a pause just before the stop, which passes it; under
@@ -135,7 +137,8 @@ jobs: `make trim CORNER=ss` (the production trim: code, current, spread, held cu
 kit's DRC, netgen LVS and capacitance extraction in build/layout; layout/README.md),
 `make crossings` (each block's shortest bench beyond the corners, outside CI; doc/crossings.md),
 `make signoff`, `make model PARAMS=FILE` (the real-number model on a parameter file, SNDR, SFDR and
-THD; tests/cases/model/ holds examples); `make flow` says that its part is not built yet.
+THD; tests/cases/model/ holds examples), `make logic` (isldsm_ctrl's benches), `make flow` (its
+stock OpenROAD flow: violations and slacks at the slow and fast corners).
 
 ## Sign-off
 
