@@ -157,7 +157,9 @@ isldsm_comp, isldsm_core); benches/ decks (benches/leaf/ one per leaf, startup_r
 tcl/ product scripts (spice.tcl runs ngspice, corner.tcl reads the corners from the limits,
 trim.tcl is the production trim, mod.tcl, amp.tcl, stab.tcl, noise.tcl, startup.tcl, crossings.tcl,
 ci_cycles.tcl, cycle_cost.tcl); layout/ the drawn amp1 (isldsm_amp1.tcl, flow.sh, merge.py for the
-merged extraction); model/ the real-number model, its testbench, run and test scripts;
+merged extraction); model/ the real-number model, its testbench, run and test scripts; rtl/ the
+control logic; tb/ its bench around the model, its reset test and their runner; flow/ its stock
+OpenROAD flow (script, config, constraints);
 tools/netlist.sh; tools/spectrum.py (SNDR, SFDR and THD of a bitstream) and its tests;
 tools/readme_results.py (writes the results section above from a sign-off run: `make results`);
 signoff/ (isldsm.toml, isldsm_amp1.toml, the locked limits' copy, pending); tests/ (run.tcl,
