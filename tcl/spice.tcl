@@ -68,6 +68,17 @@ proc spice::under_signoff {} {
     return [info exists ::env(SIGNOFF_HEADER)]
 }
 
+# The mismatch sample of this run under signoff (the first line of its header names it), or "" for
+# a nominal run and outside signoff.
+proc spice::sample {} {
+    if {![spice::under_signoff]} { return "" }
+    set fh [open $::env(SIGNOFF_HEADER) r]
+    set first [gets $fh]
+    close $fh
+    if {[regexp {\msample (\d+)\s*$} $first -> n]} { return $n }
+    return ""
+}
+
 # Model and condition lines for a corner dict (see corner.tcl).
 proc spice::header {c} {
     variable kit_models
@@ -217,8 +228,11 @@ proc spice::methods_for {name c} {
     variable chip_methods; variable gear_first
     set first [lindex [split $name /] 0]
     set cname [expr {[dict exists $c name] ? [dict get $c name] : ""}]
+    # an entry's third word, where it has one, is the mismatch sample (spice::sample)
+    set sample [spice::sample]
     foreach g $gear_first {
-        if {[string match [lindex $g 0] $first] && [lindex $g 1] eq $cname} {
+        if {[string match [lindex $g 0] $first] && [lindex $g 1] eq $cname &&
+            ([llength $g] < 3 || [lindex $g 2] eq $sample)} {
             return [lreverse $chip_methods]
         }
     }

@@ -211,6 +211,22 @@ check retry/gear_first [expr {[lindex [spice::next_attempt {} trim_mod $fs] 0] e
     [lindex [spice::next_attempt {} mod $fs] 0] eq $trap &&
     [lindex [spice::next_attempt {} trim_mod [corner::resolve tt]] 0] eq $trap}] \
     "the runs listed in gear_first do not start with gear, or others do"
+set saved_gf $spice::gear_first
+set spice::gear_first {{trim_* ss_cold 3}}
+set ss [corner::resolve ss_cold]
+set picked {}
+foreach first {"* ss_cold temp=27 vdd=1.2 vddd=1.2 sample 3" "* ss_cold temp=27 vdd=1.2 vddd=1.2 sample 2" "* ss_cold"} {
+    set hf [file join [pwd] build gear_first_header.spice]
+    file mkdir build
+    set fh [open $hf w]; puts $fh $first; close $fh
+    set ::env(SIGNOFF_HEADER) $hf
+    lappend picked [spice::sample] [lindex [spice::methods_for trim_trim $ss] 0]
+    unset ::env(SIGNOFF_HEADER)
+    file delete $hf
+}
+set spice::gear_first $saved_gf
+check retry/gear_first_sample [expr {$picked eq [list 3 $gear 2 $trap {} $trap]}] \
+    "an entry with a sample did not pick that sample alone: $picked"
 set ::env(SIGNOFF_HEADER) /nonexistent
 check retry/signoff_once [expr {[spice::next_attempt [list [list $trap {} 4e-7]]] eq ""}] \
     "under signoff a run had a second attempt"
