@@ -61,7 +61,10 @@ namespace eval spice {
     # startup_release.sp, the signoff decks run alone at all five corners with both methods):
     # trapezoidal stopped the ramp at tt (10.5609 us) and ran the nine others; gear stopped the
     # release at ff_hot (16.4188 us) and ran the nine others.
-    variable gear_first {{trim_* fs_cold} {mod ff_hot} {mod sf_hot} {startup_ramp tt}}
+    # Records of the circuit with the bias core on the trim code (CI run of 2026-12-25 on commit
+    # cdffbe3, and its sign-off deck run alone): trapezoidal stopped the trim of the amp bench at
+    # ss_cold (5.87575 us), gear ran it; the mod bench's trim there is the same deck.
+    variable gear_first {{trim_* fs_cold} {trim_amp ss_cold} {trim_mod ss_cold} {mod ff_hot} {mod sf_hot} {startup_ramp tt}}
 }
 
 proc spice::under_signoff {} {
