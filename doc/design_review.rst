@@ -126,12 +126,12 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        level-shift refresh)
    * - C10: the trim holds the supply, not the amplifiers
      - medium
-     - The bias core's outputs are binary arrays on the trim code (base 12 and 1-16 units), so the
-       replicas and the preamplifier scale with the tails; amp2's replica NMOS in the tail's 1u
-       fingers (notes, the trim's tail current). Nominal, schematic: tails within +6.6 / -2.6 %
-       (ss_cold, ff_hot), against +11.7 / -12.8 % before; 8.8 % worst of four samples at ss_cold.
-     - trim bench, tail_trim (tail_err_pct, each amplifier's tail from its devices) at every corner
-       and sample
+     - Open. Built on branch c10-bias-array: the bias core's outputs as binary arrays on the trim
+       code, amp2's replica NMOS in the tail's 1u fingers, the trim bench reading each tail: nominal
+       +6.6 / -2.6 % (ss_cold, ff_hot) against +11.7 / -12.8 %, 12.4 % in an ff_hot sample; not
+       landed, since the start-up ramp stopped at three corners in its CI run (notes, the trim's
+       tail current; two attempts recorded).
+     - none on main; listed (amp_tail_trim)
    * - C11: the static gain hides a larger dynamic error
      - medium
      - With C4: the memory cut by six; amp1_gain_db 50.5 at tt where the PH1 refresh gave 45.3
@@ -206,11 +206,12 @@ notes named here; a bench named here runs in CI at every corner of its row unles
    * - E2: the residue is read from x1 = 0 only, while the step outward from +0.25 V settles worst
        (0.112 % at ff_hot on signoff's extraction, code 9)
      - high
-     - int1_residual_pct is the worst of the step after RST and six 1.5 FS steps from rest at
-       x1 = -0.25, 0 and +0.25 V both ways, each printed as a table line for the model's settling
-       term; the tails held by the trim (C10, 9 to 14 at ff_hot) are the circuit's repair. Schematic,
-       before C10: at most 0.076 % (sf_hot).
-     - amp bench, int1_residual, every corner in CI
+     - The amp bench runs the step after RST and six 1.5 FS steps from rest at x1 = -0.25, 0 and
+       +0.25 V both ways in one transient, a table line each, and prints the worst as
+       int1_residual_worst_pct; the row stays on the step after RST until the repair lands: with
+       the tails held by the trim (C10, code 14 at ff_hot) the worst was 0.0713 % on the merged
+       extraction. Listed (residue_worst).
+     - amp bench, int1_residual_worst_pct and the residue table, every corner in CI
    * - E3: the level-shift memory is a linear first-order term, not a static gain
      - medium
      - The amp bench fits e = e0 - x1/A + m, m[n] = p m[n-1] - w dx1[n] on the residue run and prints
@@ -219,12 +220,12 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - amp bench, amp1_mem_pole, amp1_mem_weight_mv_per_v, amp1_fit_gain_db, every corner in CI
    * - E4: the whole-chip cycle is spent at the clock edges; CI at 72 minutes before the model
      - high
-     - amp1's extraction with parallel fingers merged (w summed, ng the count, shorted dummies
-       dropped; 143 MOS to 83), signed off as the project's own extraction: 3.37 against 3.89 s a
-       cycle at tt side by side (13 %), the amp bench's figures within 0.02 dB. The redrawn clock
-       generator (three or four gates an edge) saved 16-27 % more but stopped two of CI's first
-       twelve trims, so the old one stays (D9); 2 ns bench clock edges stopped trims too, so they
-       stay at 1 ns (D11). The 40 % is not reached.
+     - Open. amp1's extraction with parallel fingers merged (w summed, ng the count, shorted dummies
+       dropped; 143 MOS to 83) is built by make layout and accepted by signoff as `extracted`: 3.37
+       against 3.89 s a cycle at tt side by side (13 %), the amp bench's figures within 0.02 dB; it
+       is not the sign-off netlist yet, since every chip deck changes with it and draws its stops
+       anew (D4). The redrawn clock generator saved 16-27 % more but stopped trims (D9); 2 ns clock
+       edges stopped trims too (D11). The 40 % is not reached.
      - .ci/run's cycle cost and wall time (doc/ci_budget.md)
    * - D9: the redrawn clock generator stops whole-chip runs under trapezoidal (trims at tt and
        ff_hot in CI of f738153; the mod run at ss_cold in 3 of 3 outside signoff)
@@ -239,18 +240,16 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        whole-chip transients). D4's cause stays open.
      - every chip bench in CI
    * - D10: a trim's operating point found no solution at ss, 1.2 V, 27 C, mismatch sample 3
-       (CI of f738153): every node NaN after gmin and source stepping
+       (CI of f738153, the bias core on the code and the redrawn clock generator): every node NaN
      - high
-     - The chip's nodeset gives the bias core's PMOS and NMOS gates near their running point
-       besides the phases; the same deck then converges (with either clock generator), and a trim
-       step reaches the code pins through 10 kOhm and 1 pF, a register's output on its wire
-       (notes, whole-chip transients).
+     - With the bias core's gates in the chip's nodeset as well as the phases, the same deck
+       converges (notes, whole-chip transients); that nodeset is on branch c10-bias-array with the
+       circuit that needed it.
      - every chip bench in CI
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium
-     - Each block's shortest bench passed at all four, none needed a repair; rerun on the bias core
-       on the code and amp2's replica NMOS in 1u fingers (2026-12-25, with 2 ns bench clock edges,
-       since back at 1 ns): 40 runs passed, int1's residue at most 0.035 % at code 16, BIT
-       toggling in every 16-cycle run, the non-overlap at least 3.72 ns (schematic).
+     - Each block's shortest bench passed at all four, none needed a repair (int1's residue at most
+       0.079 % at code 16, BIT toggling in every 16-cycle run; schematic). On the circuit of branch
+       c10-bias-array 40 runs passed too (2026-12-25, with 2 ns bench clock edges).
      - make crossings, outside CI (doc/crossings.md)

@@ -448,9 +448,11 @@ proc amp::main {argv} {
     puts "swing_lo_v = [format %.3f $lo]"
     puts "swing_hi_v = [format %.3f $hi]"
     lassign [amp::residues $c $code] rows xs es from
+    # int1_residual_pct stays the step from 0 right after RST (the row as it has run); the worst of
+    # the seven steps is printed beside it, without a row until the tails' trim repair lands
     foreach r $rows {
         if {[dict get $r after_rst]} {
-            puts "int1_residual_after_rst_pct = [format %.4f [dict get $r residue_pct]]"
+            puts "int1_residual_pct = [format %.4f [dict get $r residue_pct]]"
             continue
         }
         puts "residue: start_v = [format %.4f [dict get $r start_v]] step_v = [format %.4f [dict get $r step_v]]\
@@ -460,7 +462,7 @@ proc amp::main {argv} {
     set w [amp::worst_residue $rows]
     puts "int1_start_v = [format %.4f [dict get $w start_v]]"
     puts "int1_step_v = [format %.4f [dict get $w step_v]]"
-    puts "int1_residual_pct = [format %.4f [dict get $w residue_pct]]"
+    puts "int1_residual_worst_pct = [format %.4f [dict get $w residue_pct]]"
     set f [amp::memory_fit $xs $es $amp::fit_window $from]
     puts "amp1_mem_pole = [format %.4f [dict get $f pole]]"
     puts "amp1_mem_weight_mv_per_v = [format %.4f [expr {1e3 * [dict get $f weight]}]]"

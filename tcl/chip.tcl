@@ -1,6 +1,9 @@
-# chip.tcl -- the whole modulator (isldsm_core) on the architecture's bench conditions
-# the transient starts from the operating point that RST defines (every switched-capacitor node then
-# has a DC path), so RST is held for the first rst cycles
+# chip.tcl -- the whole modulator (isldsm_core) on its bench, as the architecture's bench
+# conditions give it: input through 1 kOhm per side; VCM = vdd/2 and VREFP/VREFN = VCM +- 0.25 V,
+# each from a source through 1 kOhm with 20 pF at the pin; CLK from a 1 ns-edge source through
+# 200 Ohm; BIT loaded by 20 fF. RST is held for the first rst cycles, with the transient starting
+# from the operating point that RST defines (every switched-capacitor node is then tied to a bias).
+# Power counts VDDA, VDDD, the three reference sources and the clock source.
 
 source [file join [file dirname [info script]] spice.tcl]
 
@@ -41,7 +44,10 @@ proc chip::circuit {code input rst} {
     lappend L "rinp inps inp 1k" "rinn inns inn 1k"
     lappend L "vclk clks 0 pulse({vddd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})" "rclk clks clk 200"
     lappend L "vrst rst 0 pwl(0 {vddd} {trst} {vddd} {trst+1n} 0)"
-    lappend L [chip::code_pins $code]
+    for {set k 0} {$k < 5} {incr k} {
+        set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
+        lappend L "vc$k code$k 0 $v"
+    }
     lappend L "xdut vdda vddd 0 inp inn vcm vrefp vrefn clk rst code0 code1 code2 code3 code4 bit isldsm_core"
     lappend L [chip::nodeset xdut.]
     lappend L "cbit bit 0 20f"
@@ -61,17 +67,6 @@ proc chip::power_meas {t0 t1} {
     return [join $L \n]
 }
 
-# The code pins (code 0..31) through 10 kOhm and 1 pF, a register's output on its wire: a trim step
-# then reaches the bias and tail arrays in some 20 ns, not within one time point.
-proc chip::code_pins {code} {
-    set L {}
-    for {set k 0} {$k < 5} {incr k} {
-        set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
-        lappend L "vc$k codes$k 0 $v" "rc$k codes$k code$k 10k" "cc$k code$k 0 1p"
-    }
-    return [join $L \n]
-}
-
 # The run starts in PH1 (CLK high from t = 0; its first edge falls at T/2): with RST held, every
 # switched-capacitor node then has a DC path. Started in PH2, the shorted bottom plates of Cs2x
 # float at DC and the operating point fails at ss_cold and fs_cold (see the note on whole-chip
@@ -81,9 +76,6 @@ proc chip::nodeset {p} {
     set L {}
     foreach n {ph1 ph1d ph2b ph2db} { lappend L "v(${p}$n)={vddd}" }
     foreach n {ph1b ph1db ph2 ph2d} { lappend L "v(${p}$n)=0" }
-    # the bias core near its running point: with the phases' hints alone, the operating point of
-    # a mismatch sample (ss, 1.2 V, 27 C, sample 3) found no solution at all
-    lappend L "v(${p}xbias.pgate)={vdd-0.45}" "v(${p}xbias.ngate)=0.3"
     return ".nodeset [join $L]"
 }
 
@@ -142,8 +134,11 @@ proc chip::openloop {code input bit rst {first int1}} {
         lappend L "vbit bits 0 pwl([join $pp])" "vbitb bitbs 0 pwl([join $pn])"
     }
     lappend L "rbit bits bit 1k" "rbitb bitbs bitb 1k"
-    lappend L [chip::code_pins $code]
-    lappend L "xbias ib1 ib2 ib3 code0 code1 code2 code3 code4 vdda 0 isldsm_bias"
+    for {set k 0} {$k < 5} {incr k} {
+        set v [expr {($code >> $k) & 1 ? "{vdd}" : "0"}]
+        lappend L "vc$k code$k 0 $v"
+    }
+    lappend L "xbias ib1 ib2 ib3 vdda 0 isldsm_bias"
     lappend L "xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ckc vddd 0 isldsm_clkgen"
     set o1 [expr {$first eq "int1" ? "x1p x1n" : "x1p_u x1n_u"}]
     lappend L "xi1 inp inn $o1 vcm vrefp vrefn ib1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db ea eab eb ebb rst code0 code1 code2 code3 code4 vdda vddd 0 isldsm_int1"

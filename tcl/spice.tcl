@@ -61,25 +61,11 @@ namespace eval spice {
     # startup_release.sp, the signoff decks run alone at all five corners with both methods):
     # trapezoidal stopped the ramp at tt (10.5609 us) and ran the nine others; gear stopped the
     # release at ff_hot (16.4188 us) and ran the nine others.
-    # Records of the circuit with the bias core on the trim code (CI run of 2026-12-25 on commit
-    # cdffbe3, and its sign-off deck run alone): trapezoidal stopped the trim of the amp bench at
-    # ss_cold (5.87575 us), gear ran it; the mod bench's trim there is the same deck.
-    variable gear_first {{trim_* fs_cold} {trim_amp ss_cold} {trim_mod ss_cold} {mod ff_hot} {mod sf_hot} {startup_ramp tt}}
+    variable gear_first {{trim_* fs_cold} {mod ff_hot} {mod sf_hot} {startup_ramp tt}}
 }
 
 proc spice::under_signoff {} {
     return [info exists ::env(SIGNOFF_HEADER)]
-}
-
-# The mismatch sample of this run under signoff (the first line of its header names it), or "" for
-# a nominal run and outside signoff.
-proc spice::sample {} {
-    if {![spice::under_signoff]} { return "" }
-    set fh [open $::env(SIGNOFF_HEADER) r]
-    set first [gets $fh]
-    close $fh
-    if {[regexp {\msample (\d+)\s*$} $first -> n]} { return $n }
-    return ""
 }
 
 # Model and condition lines for a corner dict (see corner.tcl).
@@ -117,23 +103,6 @@ proc spice::cells {} {
     set lines {}
     foreach f $files { lappend lines ".include $f" }
     return [join $lines \n]
-}
-
-# The text of the leaf netlists that a run includes (spice::cells): signoff's, or build/netlist's.
-proc spice::cells_text {} {
-    variable root
-    if {[spice::under_signoff]} {
-        set files [list $::env(SIGNOFF_NETLIST)]
-    } else {
-        set files [lsort [glob -nocomplain [file join $root build netlist *.spice]]]
-    }
-    set text {}
-    foreach f $files {
-        if {![file readable $f]} { error "spice: the netlist $f is missing" }
-        append text [spice::slurp $f] \n
-    }
-    if {[string trim $text] eq ""} { error "spice: no leaf netlists to read" }
-    return $text
 }
 
 # The SPICE levels above the leaves (hand-written), always from spice/.
@@ -231,11 +200,8 @@ proc spice::methods_for {name c} {
     variable chip_methods; variable gear_first
     set first [lindex [split $name /] 0]
     set cname [expr {[dict exists $c name] ? [dict get $c name] : ""}]
-    # an entry's third word, where it has one, is the mismatch sample (spice::sample)
-    set sample [spice::sample]
     foreach g $gear_first {
-        if {[string match [lindex $g 0] $first] && [lindex $g 1] eq $cname &&
-            ([llength $g] < 3 || [lindex $g 2] eq $sample)} {
+        if {[string match [lindex $g 0] $first] && [lindex $g 1] eq $cname} {
             return [lreverse $chip_methods]
         }
     }

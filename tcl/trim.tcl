@@ -1,13 +1,24 @@
-# trim.tcl -- the production trim: a 5-bit search of the code for the typical VDDA current
-# one continuing transient a search, the code pins altered between windows as a tester writes the
-# register with the clock running; no trial starts again from RST
+# trim.tcl -- the production trim of isldsm (the architecture, Production trim): the tester
+# procedure, run on the whole modulator at 1.2 V and 27 C with INP = INN = VCM and CLK running.
+# One continuing transient a search: the code pins are changed between windows, as a tester writes
+# the trim register while the clock runs, so no trial starts again from RST.
+#
+#   trim::settle H         the settling test: 4-cycle averages of the VDDA current from the moment
+#                          the code was applied, until two successive ones agree within 0.25 % (the
+#                          later is the current); more than 64 cycles at one code is an error
+#   trim::search C         5-bit successive approximation towards the target from code 16, then the
+#                          better of the final code and its upper neighbour; returns a dict
+#   trim::measure_current C CODE   the same test at one code, in a run of its own (the held grid)
+#
+# The target is the typical current at the nominal code 16 (TARGET_UA below), a constant of the
+# product that the tester holds. A search that ends at code 0 or 31 is saturated.
 
 source [file join [file dirname [info script]] chip.tcl]
 
 namespace eval trim {
-    # VDDA current of the typical corner at code 16, 1.2 V, 27 C (schematic, nominal mismatch; the
-    # first window at code 16 of `make trim CORNER=tt`, 2026-12-25, with the bias core on the code)
-    variable TARGET_UA 15.38
+    # VDDA current of the typical corner at code 16, 1.2 V, 27 C (schematic, `make trim CORNER=tt`
+    # at nominal mismatch; the run's figure i16_ua).
+    variable TARGET_UA 14.49
     variable rst 2              ;# cycles of RST before the first window
     # After a code step the current relaxes with the CMFB's time constant (about 8 cycles, tt);
     # the error left when two successive windows agree is about their difference times tau/win,
@@ -16,12 +27,6 @@ namespace eval trim {
     variable win 4              ;# cycles a window
     variable agree 0.0025       ;# two successive windows within 0.25 %
     variable max_cycles 64
-    # each amplifier's tail current at the typical corner, code 16, 1.2 V, 27 C (schematic, nominal
-    # mismatch; tail1_ua and tail2_ua of `make trim CORNER=tt`), the values the trimmed tails are held to
-    variable TAIL_TYP_UA {amp1 6.347 amp2 3.197}
-    # the amplifiers whose tail currents every window reads, as {name expression}: set by
-    # trim::read_tails (the trim bench); empty, the windows read the VDDA current alone
-    variable tails {}
 }
 
 # The conditions of the trim: the corner's process and resistor corners at 1.2 V and 27 C.
@@ -42,12 +47,10 @@ proc trim::start {c code tag {attempt {}} {n 0}} {
     set h [spice::session $name $c $body chip $attempt]
     # stop time: enough for seven codes at their longest; the search stops the run long before
     set tstop [chip::ncycles_time [expr {$rst + 7 * $max_cycles + 8}]]
-    variable tails
-    set probes [regexp -all -inline {@n\.\S+?\[ids\]} [join [dict values $tails]]]
-    spice::send $h "save i(vdda) [join $probes]"
+    spice::send $h "save i(vdda)"
     spice::set_tran $h "tran 5n $tstop 0 20n"
     variable state
-    set state($h) [dict create c $c n $rst code $code tails {}]
+    set state($h) [dict create c $c n $rst code $code]
     spice::advance $h [chip::ncycles_time $rst]
     return $h
 }
@@ -77,77 +80,7 @@ proc trim::window {h} {
     spice::advance $h $b
     dict set state($h) n [expr {$n + $win}]
     set figs [spice::measure $h "meas tran iw avg i(vdda) from=$a to=$b"]
-    variable tails
-    set last {}
-    dict for {amp e} $tails {
-        spice::send $h "let tail_$amp = $e"
-        set f [spice::measure $h "meas tran tw_$amp avg tail_$amp from=$a to=$b"]
-        dict set last $amp [expr {1e6 * [spice::fig $f tw_$amp]}]
-    }
-    dict set state($h) tails $last
     return [expr {-1e6 * [spice::fig $figs iw]}]
-}
-
-# The tail currents (uA by amplifier) that the last window read; none when the windows read none.
-proc trim::last_tails {h} {
-    variable state
-    if {[dict exists $state($h) tails]} { return [dict get $state($h) tails] }
-    return {}
-}
-
-# The tail devices of subcircuit cell in netlist text, by instance name: every NMOS with one of
-# drain and source at vt and the other at VSS. The rule holds for the schematic and for an
-# extraction, whose devices have no names of their own and either orientation.
-proc trim::tail_devices {text cell} {
-    set lines {}
-    foreach line [split $text \n] {
-        set t [string trim $line]
-        if {[string index $t 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $t 1 end]"
-        } else {
-            lappend lines $t
-        }
-    }
-    set in 0; set found 0; set devs {}
-    foreach t $lines {
-        set w [regexp -all -inline {\S+} $t]
-        set head [string tolower [lindex $w 0]]
-        if {$head eq ".subckt"} {
-            set in [string equal -nocase [lindex $w 1] $cell]
-            incr found $in
-            continue
-        }
-        if {!$in} { continue }
-        if {$head eq ".ends"} { set in 0; continue }
-        if {[string index $head 0] ne "x" || [llength $w] < 6} { continue }
-        lassign [string tolower $w] name d g src b model
-        if {$model ne "sg13_lv_nmos"} { continue }
-        if {[lsort [list $d $src]] eq {vss vt}} { lappend devs $name }
-    }
-    if {$found != 1} { error "trim: the netlist holds $found subcircuits $cell, not one" }
-    if {![llength $devs]} { error "trim: $cell has no tail device (an NMOS between vt and VSS)" }
-    return $devs
-}
-
-# The tail current (A) of the amplifier at instance path, as an expression. The model reports a
-# device's current with its own choice of drain, so each device counts by its magnitude: a tail
-# device conducts from vt to VSS only.
-proc trim::tail_expr {path devs} {
-    set e {}
-    foreach d $devs {
-        lappend e "abs(@n.$path.$d.nsg13_lv_nmos\[ids\])"
-    }
-    return [join $e " + "]
-}
-
-# The trim's windows read both amplifiers' tail currents too, from the leaf netlists of the run.
-proc trim::read_tails {} {
-    variable tails
-    set text [spice::cells_text]
-    set tails {}
-    foreach {amp path cell} {amp1 xdut.xi1.xa isldsm_amp1 amp2 xdut.xi2.xa isldsm_amp2} {
-        dict set tails $amp [trim::tail_expr $path [trim::tail_devices $text $cell]]
-    }
 }
 
 # The settling test of the tester: windows of win cycles after the code was applied, until two
@@ -206,14 +139,12 @@ proc trim::once {c code tag proc} {
 proc trim::sar {h} {
     variable TARGET_UA
     set seen [dict create]
-    set tails_at [dict create]
     set code 0
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
         trim::set_code $h $trial
         set i [trim::settle $h]
         dict set seen $trial $i
-        dict set tails_at $trial [trim::last_tails $h]
         puts "trim: code $trial  iana_ua = [format %.4f $i]"
         if {$i <= $TARGET_UA} { set code $trial }
     }
@@ -221,7 +152,6 @@ proc trim::sar {h} {
         if {$k <= 31 && ![dict exists $seen $k]} {
             trim::set_code $h $k
             dict set seen $k [trim::settle $h]
-            dict set tails_at $k [trim::last_tails $h]
             puts "trim: code $k  iana_ua = [format %.4f [dict get $seen $k]]"
         }
     }
@@ -245,7 +175,6 @@ proc trim::sar {h} {
     if {[dict exists $seen 16]} {
         dict set r spread_pct [expr {100.0 * ([dict get $seen 16] - $TARGET_UA) / $TARGET_UA}]
     }
-    dict set r tails [dict get $tails_at $best]
     return $r
 }
 
@@ -283,7 +212,6 @@ proc trim::main {argv} {
         set c [corner::resolve [lindex $argv 0]]
     }
     set t [trim::at_tester $c]
-    trim::read_tails
     puts "trim: corner [dict get $c name], process [dict get $c process], at 1.2 V and 27 C, target [format %.4f $trim::TARGET_UA] uA"
     set r [trim::search $t trim]
     if {[dict get $r saturated]} {
@@ -295,16 +223,6 @@ proc trim::main {argv} {
     puts "saturated = [dict get $r saturated]"
     puts "code = [dict get $r code]"
     puts "iana_ua = [format %.4f [dict get $r iana_ua]]"
-    set worst 0.0
-    foreach {amp k} {amp1 1 amp2 2} {
-        set i [dict get [dict get $r tails] $amp]
-        set typ [dict get $trim::TAIL_TYP_UA $amp]
-        set err [expr {100.0 * ($i - $typ) / $typ}]
-        puts "tail${k}_ua = [format %.4f $i]"
-        puts "tail${k}_err_pct = [format %.3f $err]"
-        set worst [expr {max($worst, abs($err))}]
-    }
-    puts "tail_err_pct = [format %.3f $worst]"
     if {$held} {
         set lo 1e9; set hi 0
         foreach h [trim::held $c [dict get $r code] [dict get $r iana_ua]] {

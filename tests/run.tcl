@@ -9,7 +9,6 @@
 #   cycles    the cycle count by bench of a sign-off run, and its failures
 #   session   a continuing run stops, measures and alters; a failed measure or an early end fails
 #   trim      the search and its settling test on a current with a known answer
-#   tails     the amplifiers' tail devices that the trim reads, from a netlist
 #   retry     a whole-chip run that ngspice stops runs again as the next attempt; stops in every
 #             attempt, or another error, fail
 #   leaf      every leaf bench runs at tt without an error or a failed measure
@@ -166,26 +165,6 @@ check trim/slow_settle [expr {!$rc && [dict get $r code] == 18}] "a current that
 set rc [catch {trim_case 10.0 0.25 1 14.49 0.2} msg]
 check trim/no_settle [expr {$rc && [string match "*did not settle*" $msg]}] "a current that never settles gave: $msg"
 
-# ---- the tail devices that the trim reads: every NMOS between vt and VSS of the amplifier's
-# subcircuit, in either orientation (an extraction writes both), shorted dummies and other nets left
-set nl ".subckt isldsm_amp9 a b\nXMT0 vt vbn VSS VSS sg13_lv_nmos w=2u l=2u\n.ends\n"
-append nl ".SUBCKT isldsm_amp1 INP VSS\nX0 vt vbn VSS VSS sg13_lv_nmos ad=1p\nX1 VSS g4 vt VSS\n+ sg13_lv_nmos w=2u l=2u\n"
-append nl "X2 VSS VSS VSS VSS sg13_lv_nmos w=2u\nX3 vt g0 VSS VDDA sg13_lv_pmos w=2u\nX4 dnn INP vt VSS sg13_lv_nmos w=2u\nX5 vt vcm cap_cmim l=1u w=1u\n.ENDS\n"
-set rc [catch {trim::tail_devices $nl isldsm_amp1} devs]
-check tails/devices [expr {!$rc && $devs eq {x0 x1}}] "got: $devs"
-set e [trim::tail_expr xdut.xi1.xa {x1 x0}]
-check tails/expr [expr {$e eq {abs(@n.xdut.xi1.xa.x1.nsg13_lv_nmos[ids]) + abs(@n.xdut.xi1.xa.x0.nsg13_lv_nmos[ids])}}] "got: $e"
-set rc [catch {trim::tail_devices $nl isldsm_amp2} msg]
-check tails/no_cell [expr {$rc && [string match "*0 subcircuits isldsm_amp2*" $msg]}] "a missing amplifier gave: $msg"
-set rc [catch {trim::tail_devices ".subckt isldsm_amp1 a\nX1 vt g VSS VSS sg13_lv_pmos\n.ends" isldsm_amp1} msg]
-check tails/none [expr {$rc && [string match "*no tail device*" $msg]}] "an amplifier without tail devices gave: $msg"
-set rc [catch {trim::tail_devices "$nl$nl" isldsm_amp1} msg]
-check tails/twice [expr {$rc && [string match "*2 subcircuits*" $msg]}] "an amplifier defined twice gave: $msg"
-if {[file exists build/netlist/isldsm_amp1.spice]} {
-    set d [trim::tail_devices [spice::slurp build/netlist/isldsm_amp1.spice] isldsm_amp1]
-    check tails/amp1 [expr {[lsort $d] eq {xmt0 xmt1 xmt2 xmt3 xmt4 xmt5}}] "got: $d"
-}
-
 # ---- a whole-chip run that ngspice stops with 'Timestep too small' runs again from its start as
 # spice::next_attempt says: the other method, then the attempt that went farthest with a pause
 # before its stop (spice::run, trim::once); the simulator is replaced here by procedures, or by a
@@ -211,22 +190,6 @@ check retry/gear_first [expr {[lindex [spice::next_attempt {} trim_mod $fs] 0] e
     [lindex [spice::next_attempt {} mod $fs] 0] eq $trap &&
     [lindex [spice::next_attempt {} trim_mod [corner::resolve tt]] 0] eq $trap}] \
     "the runs listed in gear_first do not start with gear, or others do"
-set saved_gf $spice::gear_first
-set spice::gear_first {{trim_* ss_cold 3}}
-set ss [corner::resolve ss_cold]
-set picked {}
-foreach first {"* ss_cold temp=27 vdd=1.2 vddd=1.2 sample 3" "* ss_cold temp=27 vdd=1.2 vddd=1.2 sample 2" "* ss_cold"} {
-    set hf [file join [pwd] build gear_first_header.spice]
-    file mkdir build
-    set fh [open $hf w]; puts $fh $first; close $fh
-    set ::env(SIGNOFF_HEADER) $hf
-    lappend picked [spice::sample] [lindex [spice::methods_for trim_trim $ss] 0]
-    unset ::env(SIGNOFF_HEADER)
-    file delete $hf
-}
-set spice::gear_first $saved_gf
-check retry/gear_first_sample [expr {$picked eq [list 3 $gear 2 $trap {} $trap]}] \
-    "an entry with a sample did not pick that sample alone: $picked"
 set ::env(SIGNOFF_HEADER) /nonexistent
 check retry/signoff_once [expr {[spice::next_attempt [list [list $trap {} 4e-7]]] eq ""}] \
     "under signoff a run had a second attempt"

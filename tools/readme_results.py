@@ -64,8 +64,10 @@ def section(rundir, run_name):
     swings, settling = [], []
     for corner in CORNERS:
         amp = figures(os.path.join(spec, "amp", corner, "command.log"))
-        if all(k in amp for k in ("int1_residual_pct", "amp1_mem_pole", "amp1_mem_weight_mv_per_v")):
-            settling.append(f"{amp['int1_residual_pct']:.4f} %, p {amp['amp1_mem_pole']:.3f}, "
+        if all(k in amp for k in ("int1_residual_pct", "int1_residual_worst_pct", "amp1_mem_pole",
+                                  "amp1_mem_weight_mv_per_v")):
+            settling.append(f"{amp['int1_residual_pct']:.4f} % after RST, {amp['int1_residual_worst_pct']:.4f} % "
+                            f"worst of seven, p {amp['amp1_mem_pole']:.3f}, "
                             f"w {amp['amp1_mem_weight_mv_per_v']:.2f} mV/V ({corner})")
         else:
             settling.append(f"amp run stopped ({corner})")
@@ -114,8 +116,8 @@ def section(rundir, run_name):
         "the switching excursions; both cover the run's 288 cycles, 0.23 of the tone's period: "
         + "; ".join(swings) + ".",
         "",
-        "int1's residue (the worst of seven 1.5 FS steps) and the level-shift memory's pole p and weight",
-        "w, amp bench: " + "; ".join(settling) + ".",
+        "int1's residue (the row's step after RST, and the worst of seven 1.5 FS steps from -0.25, 0 and",
+        "+0.25 V) and the level-shift memory's pole p and weight w, amp bench: " + "; ".join(settling) + ".",
         "",
         "Noise is an estimate from .noise and the capacitors' kT/C, not a transient noise run",
         "(ngspice has no periodic noise analysis). No figure comes from the model yet.",

@@ -22,8 +22,7 @@ vo1 ib1 0 0.5
 vo2 ib2 0 0.5
 vo3 ib3 0 {vo3}
 .param vo3=0.5
-* code 16
-xdut ib1 ib2 ib3 0 0 0 0 vdda vdda 0 isldsm_bias
+xdut ib1 ib2 ib3 vdda 0 isldsm_bias
 
 .control
 set num_threads=1

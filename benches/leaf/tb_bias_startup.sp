@@ -28,8 +28,7 @@
 vsa vsai 0 pwl(0 0 2u {vdd})
 rsa vsai vdda_a 10
 cda vdda_a 0 1p
-* code 16
-xa ib1a ib2a ib3a 0 0 0 0 vdda_a vdda_a 0 isldsm_bias
+xa ib1a ib2a ib3a vdda_a 0 isldsm_bias
 va1 ib1a d1a 0
 xla1 d1a d1a 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xla2 ib2a ib2a 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -39,8 +38,7 @@ xla3 ib3a ib3a 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vsb vsbi 0 {vdd}
 rsb vsbi vdda_b 10
 cdb vdda_b 0 1p
-* code 16
-xb ib1b ib2b ib3b 0 0 0 0 vdda_b vdda_b 0 isldsm_bias
+xb ib1b ib2b ib3b vdda_b 0 isldsm_bias
 vb1 ib1b d1b 0
 xlb1 d1b d1b 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlb2 ib2b ib2b 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -55,8 +53,7 @@ shn xb.ngate 0 hold 0 swhold
 vsc vsci 0 {vdd}
 rsc vsci vdda_c 10
 cdc vdda_c 0 1p
-* code 16
-xc ib1c ib2c ib3c 0 0 0 0 vdda_c vdda_c 0 isldsm_bias
+xc ib1c ib2c ib3c vdda_c 0 isldsm_bias
 vc1 ib1c d1c 0
 xlc1 d1c d1c 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlc2 ib2c ib2c 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -5,15 +5,12 @@ switched-capacitor delta-sigma modulator for a 10 kHz audio band, clocked at 2.5
 Its two integrators use fully differential inverter amplifiers whose source PMOS and tail NMOS sit
 in subthreshold; the tail is a 5-bit binary array on an always-on base, set once by a production
 trim at 1.2 V and 27 C and held over 1.08-1.32 V and 0-70 C. A subthreshold beta-multiplier biases
-the amplifiers' replica inverters, so the held current follows a resistor and not the supply. The
-same code scales the bias core's outputs, so the replicas and the preamplifier follow the trim with
-the tails, and the trim holds the amplifiers' tails, not only the supply current (notes, the trim's
-tail current).
+the amplifiers' replica inverters, so the held current follows a resistor and not the supply.
 
 The whole modulator runs on transistors at every corner, with a bench behind every transistor row
 of the specification; amp1 is drawn (layout/, Magic with the kit's generators) and every bench
-simulates its extraction, the project's own with parallel fingers merged (layout/README.md). The
-real-number model (model/) and the spectrum tool (tools/spectrum.py) run on hand-written parameter
+simulates signoff's extraction of it (make layout also writes one with parallel fingers merged,
+layout/README.md, not yet the sign-off netlist). The real-number model (model/) and the spectrum tool (tools/spectrum.py) run on hand-written parameter
 files (`make model PARAMS=FILE`); not built yet: the model bench that takes its parameters from a
 corner's block simulations, the agreement run, and the rows listed in signoff/pending. The control
 logic (rtl/isldsm_ctrl.sv: trim register, reset sequence, bitstream register) has a self-checking
@@ -113,9 +110,9 @@ holds that code. Cycles count from RST's release.
 
 | bench | what it runs | figures |
 |---|---|---|
-| trim | the tester's 5-bit search on the whole modulator, inputs shorted, windows of 4 cycles until two agree within 0.25 % | code, iana_ua and iana_err_pct against the typical 15.38 uA, step_pct, spread_pct (code 16), each amplifier's tail from its devices between vt and VSS (tail1_ua, tail2_ua, tail_err_pct against 6.347 and 3.197 uA) |
+| trim | the tester's 5-bit search on the whole modulator, inputs shorted, windows of 4 cycles until two agree within 0.25 % | code, iana_ua and iana_err_pct against the typical 14.49 uA, step_pct, spread_pct (code 16) |
 | mod | the modulator, 2.07 kHz at -6 dBFS, 288 cycles, then the held code at 1.08/1.32 V and 0/70 C | track_err_fs (rms error of the sinc2(32)-filtered bitstream against the same filter of the input, two cycles late), power_uw (VDDA, VDDD, references and clock source), x1_pk_vpp and x2_pk_vpp (continuous, switching excursions included), x1_state_pk_vpp and x2_state_pk_vpp (ends of PH1 and PH2), held_ratio_min/max |
-| amp | both integrators with the loop open and BIT from the bench: a slow differential staircase of x1 (32 mV steps, the CMFB running) and of x2; seven 1.5 FS steps of x1 in one transient; the loop gains with the floating nodes tied | amp1_gain_db (gain at output common mode from the mean of the up and down legs), amp1_swing_vpp (range within 6 dB of that gain), the same for amp2; int1_residual_pct (worst of a step from 0 after RST and six from rest at -0.25, 0, +0.25 V both ways, a table line each); amp1_mem_pole, amp1_mem_weight_mv_per_v, amp1_fit_gain_db (e = e0 - x1/A + m, m[n] = p m[n-1] - w dx1[n]); the four phase margins, each beside its PH2 step response and operating point |
+| amp | both integrators with the loop open and BIT from the bench: a slow differential staircase of x1 (32 mV steps, the CMFB running) and of x2; seven 1.5 FS steps of x1 in one transient; the loop gains with the floating nodes tied | amp1_gain_db (gain at output common mode from the mean of the up and down legs), amp1_swing_vpp (range within 6 dB of that gain), the same for amp2; int1_residual_pct (the step from 0 after RST) and int1_residual_worst_pct (the worst of it and six steps from rest at -0.25, 0, +0.25 V both ways, a table line each); amp1_mem_pole, amp1_mem_weight_mv_per_v, amp1_fit_gain_db (e = e0 - x1/A + m, m[n] = p m[n-1] - w dx1[n]); the four phase margins, each beside its PH2 step response and operating point |
 | noise | .noise of both integrators in PH2 (clocks as DC levels), floating nodes tied to their settled voltages by noiseless inductors, each level-shift gate's refresh as a noisy 1/(fs Cr) resistor, plus the capacitors' kT/C; an estimate, not a clocked noise run | vin_uvrms and each term (kT/C, amp1 in band and sampled, refresh, int2 and comparator) |
 | startup | two power-ups, a supply ramp and the bias core released from zero current | settle_us |
 | bias_startup | the bias core alone, the same two cases | settle_us |

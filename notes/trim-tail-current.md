@@ -64,3 +64,12 @@ so the typical VDDA current is 15.38 uA; tb_bias_startup at sf_hot settles in 3.
   counts by its magnitude; a tail device only conducts from vt to VSS.
 - The trims at tt and ss_cold of the new circuit stopped once with 'Timestep too small' under
   trapezoidal outside signoff and ran under gear (notes, whole-chip transients).
+
+## Not landed: the start-up ramp and a trim stopped in CI (2026-12-25)
+The CI run on a clean clone of cdffbe3 (this fix, the merged extraction of amp1, 1 ns bench clock
+edges) stopped with 'Timestep too small' under signoff's one attempt in the start-up ramp at tt
+(gear, 11.328 us), ss_cold (15.253 us) and ff_hot (4.309 us), and in the amp bench's trim at
+ss_cold (5.876 us; gear ran that deck alone). The ramp decks had run at every corner on the bias
+core before this change. The fix stays on branch c10-bias-array until the ramp runs: what the bias
+core's select switches and code inverters do while VDDA ramps, with their gates tied to the
+ramping supply, is the first thing to look at. main keeps the bias core and amp2 as they were.

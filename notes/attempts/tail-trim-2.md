@@ -2,7 +2,7 @@
 
 Row: tail_trim (trim.tail_err_pct, each amplifier's tail current after the trim within 10 % of its
 value at tt and code 16, every corner, four mismatch samples).
-Change (on top of attempt 1): in amp2 every NMOS whose gate sits at VBN at L = 4u and twice the
+Change (on top of attempt 1, on branch c10-bias-array): in amp2 every NMOS whose gate sits at VBN at L = 4u and twice the
 width, so each keeps its W/L and the tail its ratio to MB: tail units 2u/4u (base 22u/4u in 11
 fingers, bits 2u to 32u), MB 8u/4u in four 2u fingers, the replica sinks MRSS and MRGS 4u/4u. The
 gate area behind amp2's tail and its VBN is four times larger, which should halve the tail's
