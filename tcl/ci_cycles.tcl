@@ -1,11 +1,12 @@
 # ci_cycles.tcl RUNDIR -- the simulated clock cycles of a sign-off run, by bench (the design review,
 # R6, and doc/ci_budget.md). Reads what each run of a bench printed (chip_cycles, openloop_cycles)
 # in the run folders under RUNDIR/spec/BENCH/; a bench run that printed neither fails.
-# Benches that simulate no clock cycle of the modulator (the bias core alone) are listed in none.
+# Benches that simulate no clock cycle of the modulator (the bias core alone, the control logic in
+# Icarus, its OpenROAD flow) are listed in none.
 # Each run's minutes are read from its folder: from the oldest to the newest modification time of
 # the files in it (the deck is written first, command.log last), so they are wall minutes under
 # CI's load; the longest run of each bench is printed, for the bench's minutes = N.
-set none {bias_startup}
+set none {bias_startup logic flow}
 
 if {[llength $argv] != 1} { puts stderr "usage: tclsh tcl/ci_cycles.tcl RUNDIR"; exit 2 }
 set spec [file join [lindex $argv 0] spec]
