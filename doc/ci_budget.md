@@ -50,6 +50,28 @@ attempt, and signoff gave them no value, since their output reported the stop; n
 whole-chip transients); on fa4b71c SIGNOFF FAIL after 13.5 minutes (a bench error in every chip
 run; notes, a bench edit that stopped every chip run).
 
+## The CI runs of the afternoon of 2026-12-25 (none complete)
+
+Three CI runs on clean clones were stopped before their end, each after its first whole-chip stops
+had shown that it could not pass (notes, whole-chip transients; notes, the trim's tail current):
+on f738153 (the bias core on the trim code, the redrawn clock generator, 2 ns bench clock edges,
+the merged extraction of amp1) two trims stopped and one found no operating point; on d370911 (the
+old clock generator) two trims stopped with 2 ns edges; on cdffbe3 (1 ns edges again) the amp
+bench's trim at ss_cold and the start-up ramp at tt, ss_cold and ff_hot stopped. main now keeps
+the chip's decks as the run of d791a3c ran them, so the table above stays the last complete one.
+What those runs measured of the parts that land:
+
+- amp: 337 openloop cycles a run, against 289 (the seven residue steps in one transient, design
+  review E2; +240 openloop cycles in CI, about 4 minutes a run under load); run of cdffbe3.
+- logic (isldsm_ctrl in Icarus, 4,481 cycles checked) under a minute, and flow (the stock
+  OpenROAD flow, two threads) 157 s, both once, no corners; run of cdffbe3. No modulator cycle.
+- The merged extraction of amp1 (83 MOS against 143) took 3.37 against 3.89 s a whole-chip cycle
+  at tt side by side, with the amp bench's figures within 0.02 dB (notes, the merged
+  extraction); it is built by `make layout` but not yet the sign-off netlist, since it changes
+  every chip deck and so draws the stops anew.
+- The redrawn clock generator took 16-27 % less a cycle (notes on the clock generator's cost),
+  but raised the stop rate (design review D9); it is not kept.
+
 ## Why the wall time is more than the work over 8 cores
 
 signoff starts the runs in the order of the locked rows. The amp bench (5 runs of 25-28
