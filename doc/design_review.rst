@@ -208,9 +208,10 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - high
      - The amp bench runs the step after RST and six 1.5 FS steps from rest at x1 = -0.25, 0 and
        +0.25 V both ways in one transient, a table line each, and prints the worst as
-       int1_residual_worst_pct; the row stays on the step after RST until the repair lands: with
-       the tails held by the trim (C10, code 14 at ff_hot) the worst was 0.0713 % on the merged
-       extraction. Listed (residue_worst).
+       int1_residual_worst_pct; the row stays on the step after RST until CI has run the seven at
+       every corner. At ff_hot on signoff's extraction (code 9): the step after RST 0.0820 %, the
+       step outward from +0.25 V 0.0728 %; with the tails held by the trim (C10, code 14) the worst
+       was 0.0713 % on the merged extraction. Listed (residue_worst).
      - amp bench, int1_residual_worst_pct and the residue table, every corner in CI
    * - E3: the level-shift memory is a linear first-order term, not a static gain
      - medium
