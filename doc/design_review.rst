@@ -247,6 +247,10 @@ notes named here; a bench named here runs in CI at every corner of its row unles
        converges (notes, whole-chip transients); that nodeset is on branch c10-bias-array with the
        circuit that needed it.
      - every chip bench in CI
+   * - D12: no document gives VCM, VREFP and VREFN, on which the swing depends
+     - medium
+     - README: VCM = VDDA/2, VREFP and VREFN = VCM +- 0.25 V, the voltages of every figure
+     - no run: a stated condition, which the benches drive
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium

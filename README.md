@@ -36,7 +36,9 @@ CLK --[ isldsm_clkgen ]--> PH1 PH1D PH2 PH2D (+ complements), CKC      RST: rese
 ```
 
 Loop: x1[n+1] = x1[n] + 0.4 (u[n] - v[n]); x2[n+1] = x2[n] + 0.8 x1[n] - 0.64 v[n];
-v[n] = sign(x2[n]). Full scale 0.5 V peak differential, set by the bench references.
+v[n] = sign(x2[n]). Full scale 0.5 V peak differential, set by the bench references. VCM must
+be VDDA/2, and VREFP and VREFN VCM + 0.25 V and VCM - 0.25 V: every figure in this README holds
+at those voltages, which the benches drive.
 
 Amplifier (isldsm_amp1; isldsm_amp2 is the same at half the size): each input drives an NMOS with
 a cascode (the lv NMOS has a poor Early voltage) and, through a level-shift capacitor, a PMOS: split
