@@ -2,10 +2,11 @@ Design review table
 ===================
 
 Every finding of the reviews of isldsm: the design review of the plan (R1-R6), the second review of
-the plan (S1-S2), the review of the first landing (C1-C11), and what the runs since then found
-(D1-D8). Severity: high (a row of the specification or CI fails), medium (a figure is wrong or
-unmeasured), low (a habit). The figures of each run are in the README's results table and in the
-notes named here; a bench named here runs in CI at every corner of its row unless said otherwise.
+the plan (S1-S2), the review of the first landing (C1-C11), the issue on the integrators' states and
+a cheaper cycle (E1-E4), and what the runs and the issues since then found (D1-D13). Severity: high
+(a row of the specification or CI fails), medium (a figure is wrong or unmeasured), low (a habit).
+The figures of each run are in the README's results table and in the notes named here; a bench named
+here runs in CI at every corner of its row unless said otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +252,15 @@ notes named here; a bench named here runs in CI at every corner of its row unles
      - medium
      - README: VCM = VDDA/2, VREFP and VREFN = VCM +- 0.25 V, the voltages of every figure
      - no run: a stated condition, which the benches drive
+   * - D13: the drawn amp1's capacitor bottom plates (metal5, 11.2-16.2 um wide) stood 0.3 um
+       apart over runs of 11.2 um, against the kit's M5.f (0.6 um); the kit's deck, in the flow and
+       in signoff, reported none
+     - high
+     - The level-shift capacitors 0.3 um inward, the refresh and CMFB switched capacitors 0.3 um
+       outward: every gap 0.6 um, the refresh capacitor's distance to the CMFB's kept
+     - no check of the project: the flow's DRC and signoff run the kit's deck, which does not
+       report it. One run outside CI (2026-12-26) of KLayout's space check on the merged metal1 to
+       metal5 with the kit's wide-line rules (M1.e, M1.f, Mn.e, Mn.f): 4 M5.f before, 0 after
    * - Crossings beyond the corners (ss at 1.08 V and 0 C with best-case passives, ff at 1.08 V
        and 70 C, ss MOS with best-case and ff MOS with worst-case passives)
      - medium

@@ -246,16 +246,17 @@ proc replicas {y} {
 }
 
 # mim capacitors, P side mirrored to N side about the centre line, tops aligned:
-# name, top plate, bottom plate, side (um), x. The refresh capacitor (clr, 12 um since its refresh
-# moved to PH2) sits 2.75 um from the CMFB's switched capacitor (cr), not 1.75: the plates that the
-# CMFB swings each phase coupled 0.4-0.7 fF into the refresh plates, which moved the summing node
-# and took int1's residue at ss_cold from 0.065 % (schematic) to 0.105 % (see the note on the
-# summing-node coupling). The level-shift pair moved 7.5 um inward to make room for it.
+# name, top plate, bottom plate, side (um), x. Neighbouring bottom plates (metal5, 0.6 um beyond the
+# MIM) stand 0.6 um apart: beside a plate wider than 10 um over a run of more than 10 um the kit asks
+# that much (M5.f), which its KLayout deck does not report here. The refresh capacitor (clr, 12 um
+# since its refresh moved to PH2) stands 5.15 um (top plates) from the CMFB's switched capacitor (cr),
+# whose plates swing between VCM and x1 each phase: at 1.75 um they coupled 0.4-0.7 fF into the
+# refresh plates and moved the summing node (see the note on the summing-node coupling).
 set capacitors {
-    clsp INP gpp 15 -13.5    clsn INN gpn 15 13.5
+    clsp INP gpp 15 -13.2    clsn INN gpn 15 13.2
     ccp OUTP vcmfb 10 -27.5  ccn OUTN vcmfb 10 27.5
-    clrp lrap lrbp 12 -40   clrn lran lrbn 12 40
-    crp crap crbp 4.5 -53  crn cran crbn 4.5 53
+    clrp lrap lrbp 12 -40.3   clrn lran lrbn 12 40.3
+    crp crap crbp 4.5 -53.3  crn cran crbn 4.5 53.3
 }
 proc caps {top} {
     foreach {name t b size x} $::capacitors {

@@ -43,27 +43,30 @@ put a net's whole junction area on one device (notes, the extraction's junctions
 
 ## Results
 
-From `make layout` and `signoff run signoff/isldsm_amp1.toml -j 1` on 2026-12-25 (drawing of
-f9935bd; amp1_cm on the merged extraction, notes, amp1's extraction with parallel fingers merged).
-In brackets, 2026-12-24 (after the tail's VBN diode became the replica inverter MB and MBP, notes,
-the tail replica), on signoff's extraction and the hierarchical pex:
+From `make layout` and `signoff run signoff/isldsm_amp1.toml -j 1` on 2026-12-26, on the drawing
+whose neighbouring capacitor bottom plates stand 0.6 um apart (amp1_cm on the merged extraction):
 
 | figure | value |
 |---|---|
 | cell | 127.60 x 64.88 um (8279 um2) |
 | DRC (kit deck, main and maximal rule sets, density off) | 0 errors |
 | LVS (netgen; signoff's match too) | match: 94 devices, 52 nets after merging parallel fingers and series segments |
-| the flow's extraction (pex, flattened) | 633.1 fF in 718 capacitors (597.9 fF in 712, hierarchical) |
-| the merged extraction (merge) | 83 MOS of 143 as drawn (9 shorted dummies dropped), 8 MIM, 8 rhigh segments, 633.1 fF in 633 capacitors |
-| wiring capacitance that signoff reads (isldsm_amp1.wiring_fF) | 633.1 fF, the same as its own extraction's (620.4) |
-| amp1_cm.cm_err_mv, extracted layout | 0.58-4.52 mV over the five corners, worst at ff_hot (limit 30) (0.27-5.30) |
+| the flow's extraction (pex, flattened) | 630.1 fF in 718 capacitors |
+| the merged extraction (merge) | 83 MOS of 143 as drawn (9 shorted dummies dropped), 8 MIM, 8 rhigh segments, 630.1 fF in 634 capacitors |
+| wiring capacitance that signoff reads (isldsm_amp1.wiring_fF) | 630.1 fF |
+| amp1_cm.cm_err_mv, extracted layout | 0.56-4.47 mV over the five corners, worst at ff_hot (limit 30) |
 | the same on the schematic | 0.71-2.83 mV, worst at ff_hot (2026-12-23, not run again) |
-| amp1_cm.out_dm_mv, extracted layout | 0.72-1.78 mV (2.19-2.43; schematic: below 0.001 mV) |
+| amp1_cm.out_dm_mv, extracted layout | 0.80-1.96 mV (schematic: below 0.001 mV) |
 
-At tt with code 16 the amp bench gave the same figures on both extractions (amp1_gain_db 50.264
-merged against 50.274, swing 1.27 Vpp both, phase margins within 1.7 deg), and a whole-chip cycle
-cost 3.37 s against 3.89 s side by side (tcl/cycle_cost.tcl tt) with the VDDA current within
-0.002 % (notes, amp1's extraction with parallel fingers merged).
+The kit's deck does not report its rule M5.f (0.6 um beside a metal line wider than 10 um over a
+run of more than 10 um) between the capacitors' bottom plates, which are wider than 10 um: they
+are spaced for it in isldsm_amp1.tcl, and no check of the flow or of signoff guards that spacing.
+
+On the drawing of f9935bd (capacitor bottom plates 0.3 um apart), at tt with code 16 the amp bench
+gave the same figures on both extractions (amp1_gain_db 50.264 merged against 50.274, swing 1.27 Vpp
+both, phase margins within 1.7 deg), and a whole-chip cycle cost 3.37 s against 3.89 s side by side
+(tcl/cycle_cost.tcl tt) with the VDDA current within 0.002 % (notes, amp1's extraction with parallel
+fingers merged).
 
 Times on one thread: draw 1 s, DRC 19-29 s, LVS 1 s, extraction 1-3 s, merge 1 s; the amp1_cm deck
 takes 14 s a corner on the schematic and 18-26 s on the merged extraction. The whole modulator's
