@@ -164,8 +164,10 @@ here runs in CI at every corner of its row unless said otherwise.
        process does not continue the run, a shunt capacitance stops too, a pause just before a stop
        passes it. Outside signoff a stopped run reruns (other method, then replays with a pause);
        under signoff, which voids a run with an ngspice error, each run is one attempt,
-       trapezoidal except the runs that it is recorded to stop, which start with gear. It held back
-       the noise repair (C9), whose circuit stopped four runs in CI, until D6 and new records.
+       trapezoidal except the runs that it is recorded to stop, which start with gear, and the one
+       run that both stop, which starts with a recorded pause. It held back the noise repair (C9),
+       whose circuit stopped four runs in CI, until D6 and new records; the capacitor spacing of
+       D13 stopped four more (notes, whole-chip transients).
      - every chip bench at every corner in CI; tests retry/* (a stand-in simulator that stops)
    * - D6: the start-up deck at ss_cold stops under both methods (19.94 us gear, 10.17 us
        trapezoidal; CI of 2026-12-24 on the PH2 refresh): its two cases shared one matrix and

@@ -61,7 +61,18 @@ namespace eval spice {
     # startup_release.sp, the signoff decks run alone at all five corners with both methods):
     # trapezoidal stopped the ramp at tt (10.5609 us) and ran the nine others; gear stopped the
     # release at ff_hot (16.4188 us) and ran the nine others.
-    variable gear_first {{trim_* fs_cold} {mod ff_hot} {mod sf_hot} {startup_ramp tt}}
+    # Records of the drawing whose capacitor bottom plates stand 0.6 um apart (CI run of 2026-12-26
+    # on commit 5a380e0): trapezoidal stopped the trim bench's trims at ss_cold (samples 1 and 2,
+    # 20.7194 and 22.2819 us) and at sf_hot (sample 2, 3.52978 us), and the start-up ramp at ff_hot
+    # (8.60623 us); gear ran the four samples at both corners (`signoff sim ... trim`).
+    variable gear_first {{trim_* fs_cold} {mod ff_hot} {mod sf_hot} {startup_ramp tt}
+        {trim_trim ss_cold} {trim_trim sf_hot} {startup_ramp ff_hot}}
+    # The runs whose first attempt pauses, {run name pattern, corner, times (s)}, since both methods
+    # stop them: the pause puts a time point there, and the run goes on by another sequence of time
+    # points (as a replay of the ladder does, but in signoff's one attempt). Gear stopped the
+    # start-up ramp at ff_hot at 13.2938 us (`signoff sim ... startup`, the drawing above); paused
+    # 2 ns before, it ran through (settle_us 7.02).
+    variable first_pauses {{startup_ramp ff_hot {1.32918e-05}}}
 }
 
 proc spice::under_signoff {} {
@@ -208,6 +219,17 @@ proc spice::methods_for {name c} {
     return $chip_methods
 }
 
+# The pauses of the first attempt of a whole-chip run named NAME at corner dict C (first_pauses).
+proc spice::first_pauses {name c} {
+    variable first_pauses
+    set first [lindex [split $name /] 0]
+    set cname [expr {[dict exists $c name] ? [dict get $c name] : ""}]
+    foreach r $first_pauses {
+        if {[string match [lindex $r 0] $first] && [lindex $r 1] eq $cname} { return [lindex $r 2] }
+    }
+    return {}
+}
+
 # The next attempt of a whole-chip transient named NAME at corner C after the attempts in history
 # ({options pauses stop_time} each): {options pauses}, or "" when none is left.
 proc spice::next_attempt {history {name ""} {c {}}} {
@@ -216,6 +238,7 @@ proc spice::next_attempt {history {name ""} {c {}}} {
     set n [llength $history]
     if {$n && [spice::under_signoff]} { return "" }
     set m [llength $methods]
+    if {$n == 0} { return [list [lindex $methods 0] [spice::first_pauses $name $c]] }
     if {$n < $m} { return [list [lindex $methods $n] {}] }
     set k [expr {$n - $m + 1}]
     if {$k > $chip_replays} { return "" }

@@ -190,6 +190,13 @@ check retry/gear_first [expr {[lindex [spice::next_attempt {} trim_mod $fs] 0] e
     [lindex [spice::next_attempt {} mod $fs] 0] eq $trap &&
     [lindex [spice::next_attempt {} trim_mod [corner::resolve tt]] 0] eq $trap}] \
     "the runs listed in gear_first do not start with gear, or others do"
+set ffh [corner::resolve ff_hot]
+set a [spice::next_attempt {} startup_ramp $ffh]
+check retry/first_pauses [expr {[lindex $a 0] eq $gear && [lindex $a 1] eq {1.32918e-05} &&
+    [lindex [spice::next_attempt {} startup_ramp [corner::resolve tt]] 1] eq {} &&
+    [lindex [spice::next_attempt {} startup_release $ffh] 1] eq {} &&
+    [spice::next_attempt [list [list {*}$a 1.4e-05]] startup_ramp $ffh] eq [list $trap {}]}] \
+    "the runs listed in first_pauses do not pause in their first attempt only, or others do: $a"
 set ::env(SIGNOFF_HEADER) /nonexistent
 check retry/signoff_once [expr {[spice::next_attempt [list [list $trap {} 4e-7]]] eq ""}] \
     "under signoff a run had a second attempt"

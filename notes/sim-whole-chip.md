@@ -316,3 +316,26 @@ same circuit (`signoff sim signoff/isldsm.toml trim --corner ss_cold --samples 4
 attempt each): 2 ns edges with the merged extraction 1 of 4 stopped (CI), the same under gear 1 of 4,
 2 ns edges with signoff's extraction 2 of 4, 1 ns edges with the merged extraction 0 of 4. The bench
 clock has 1 ns edges again; the stops' cause stays open (D4).
+
+## The capacitor spacing for M5.f drew four stops anew (2026-12-26)
+
+### Failure
+In CI on commit 5a380e0 (amp1's capacitors moved 0.3 um for the wide-metal space rule; the
+extraction 630.1 fF against 633.1) four whole-chip runs stopped, each in signoff's one attempt,
+under trapezoidal: the trim bench at ss_cold (1.2 V, 27 C) in mismatch samples 1 and 2 (20.7194
+and 22.2819 us), the same at sf_hot in sample 2 (3.52978 us), and the start-up ramp at ff_hot
+(8.60623 us). Every other run of that CI ran through (its isldsm rows failed only there and in the
+pending rows).
+
+### Runs
+`signoff sim signoff/isldsm.toml trim --corner ss_cold --samples 4` and the same at sf_hot, with
+those trims on gear (their decks the same as CI's but for the method): all eight ran, codes 22-25
+(ss_cold) and 14-17 (sf_hot), trim_current at most 0.79 and 1.23 %. `signoff sim ... startup
+--corner ff_hot` with the ramp on gear stopped it at 13.2938 us; the same with a pause 2 ns before
+(13.2918 us) ran through, settle_us 7.02.
+
+### Fix
+The three trims start with gear (gear_first in tcl/spice.tcl), and the start-up ramp at ff_hot
+starts with gear and a pause at 13.2918 us (first_pauses: a run's first attempt may pause, as a
+replay of the ladder does; test retry/first_pauses). Again a record of these decks, not a cure of
+D4: a change to a circuit draws the stops anew.
