@@ -205,29 +205,28 @@ proc spice::stop_time {text} {
     return $t
 }
 
-# The methods of a whole-chip run named NAME (its first folder) at corner dict C, in the order
-# it tries them.
-proc spice::methods_for {name c} {
-    variable chip_methods; variable gear_first
+# The first record of RECORDS ({run name pattern, corner, ...} each) that names a whole-chip run
+# NAME (its first folder) at corner dict C, or "" when none does.
+proc spice::record_for {records name c} {
     set first [lindex [split $name /] 0]
     set cname [expr {[dict exists $c name] ? [dict get $c name] : ""}]
-    foreach g $gear_first {
-        if {[string match [lindex $g 0] $first] && [lindex $g 1] eq $cname} {
-            return [lreverse $chip_methods]
-        }
+    foreach r $records {
+        if {[string match [lindex $r 0] $first] && [lindex $r 1] eq $cname} { return $r }
     }
+    return ""
+}
+
+# The methods of a whole-chip run named NAME at corner dict C, in the order it tries them.
+proc spice::methods_for {name c} {
+    variable chip_methods; variable gear_first
+    if {[spice::record_for $gear_first $name $c] ne ""} { return [lreverse $chip_methods] }
     return $chip_methods
 }
 
 # The pauses of the first attempt of a whole-chip run named NAME at corner dict C (first_pauses).
 proc spice::first_pauses {name c} {
     variable first_pauses
-    set first [lindex [split $name /] 0]
-    set cname [expr {[dict exists $c name] ? [dict get $c name] : ""}]
-    foreach r $first_pauses {
-        if {[string match [lindex $r 0] $first] && [lindex $r 1] eq $cname} { return [lindex $r 2] }
-    }
-    return {}
+    return [lindex [spice::record_for $first_pauses $name $c] 2]
 }
 
 # The next attempt of a whole-chip transient named NAME at corner C after the attempts in history

@@ -21,6 +21,7 @@ bottom plates is 0.6 um, and the refresh capacitor keeps its distance to the CMF
 wide-line values (M1.e, M1.f, Mn.e, Mn.f), run once outside CI on 2026-12-26, finds 0 after the
 change (4 M5.f before). The kit's deck still reports 0 errors; LVS matches; the extraction has
 630.1 fF of wiring (633.1 before), the refresh plates' coupling to vcmfb is 0.98 fF (1.89 before);
-signoff on isldsm_amp1 passes, amp1_cm 0.56-4.47 mV over the five corners.
+signoff on isldsm_amp1 passes, amp1_cm (benches/amp1_cm.sp on the merged extraction) 0.56-4.47 mV
+over the five corners, worst at ff_hot.
 
 No check of the project guards the spacing: the flow and signoff run the kit's deck as it is.

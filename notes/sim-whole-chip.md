@@ -330,9 +330,10 @@ pending rows).
 ### Runs
 `signoff sim signoff/isldsm.toml trim --corner ss_cold --samples 4` and the same at sf_hot, with
 those trims on gear (their decks the same as CI's but for the method): all eight ran, codes 22-25
-(ss_cold) and 14-17 (sf_hot), trim_current at most 0.79 and 1.23 %. `signoff sim ... startup
+(ss_cold) and 14-17 (sf_hot), trim_current at most 0.79 and 1.23 % (amp1 extracted, the other
+leaves from their schematics). `signoff sim ... startup
 --corner ff_hot` with the ramp on gear stopped it at 13.2938 us; the same with a pause 2 ns before
-(13.2918 us) ran through, settle_us 7.02.
+(13.2918 us) ran through, settle_us 7.02 (the same netlists).
 
 ### Fix
 The three trims start with gear (gear_first in tcl/spice.tcl), and the start-up ramp at ff_hot
